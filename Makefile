@@ -2,8 +2,11 @@
 
 ROOT := $(CURDIR)
 BUILD := $(ROOT)/build
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Kit under PDK_ROOT, checked when a rule first needs it
+KIT = $(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech),$(PDK_ROOT)/sky130A,$(error $(if $(PDK_ROOT),PDK_ROOT is $(PDK_ROOT)$(comma) which holds no sky130A,PDK_ROOT is not set; set it to the folder that holds sky130A)))
+MAGICRC = $(KIT)/libs.tech/magic/sky130A.magicrc
+comma := ,
 SHELL := /bin/bash
 
 # Cells drawn so far, read from the cell description

@@ -27,12 +27,7 @@ namespace eval snarl::char {
 
 # Combined model library of the kit
 proc snarl::char::models {} {
-    global env
-    set kit /opt/pdk
-    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne {}} {
-        set kit $env(PDK_ROOT)
-    }
-    return [file join $kit sky130A libs.tech combined sky130.lib.spice]
+    return [file join [snarl::gen::kit] libs.tech combined sky130.lib.spice]
 }
 
 # Input vector of CELL's pins, first input first

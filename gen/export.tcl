@@ -35,9 +35,7 @@ proc export {cell schematics out} {
     }
 
     # Find the kit's xschemrc
-    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {} ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne {} ? $::env(PDK) : "sky130A"}]
-    set rcfile [file join $pdkRoot $pdk libs.tech xschem xschemrc]
+    set rcfile [file join [snarl::gen::kit] libs.tech xschem xschemrc]
     if {![file readable $rcfile]} {
         error "no xschemrc at $rcfile"
     }
@@ -49,8 +47,7 @@ proc export {cell schematics out} {
     file delete -force $home $staging
     file mkdir [file join $home .xschem] $staging
     set ::env(HOME) $home
-    set ::env(PDK_ROOT) $pdkRoot
-    set ::env(PDK) $pdk
+    set ::env(PDK) sky130A
     set status [catch {
         exec xschem -n -s -q -x --rcfile $rcfile \
             --tcl {set top_is_subckt 1; set lvs_netlist 1; set undo_type memory} \

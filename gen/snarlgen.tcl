@@ -26,3 +26,16 @@ proc snarl::gen::write_file {path text} {
     }
     file rename -force $temporary $path
 }
+
+# Folder of the kit, read from PDK_ROOT
+proc snarl::gen::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || [string trim $env(PDK_ROOT)] eq {}} {
+        error "PDK_ROOT is not set; set it to the folder that holds sky130A"
+    }
+    set kit [file join $env(PDK_ROOT) sky130A]
+    if {![file isdirectory [file join $kit libs.tech]]} {
+        error "PDK_ROOT is $env(PDK_ROOT), which holds no sky130A"
+    }
+    return $kit
+}

@@ -615,8 +615,7 @@ test export-1.6 {a missing schematic fails} {
 test export-1.7 {xschem loads and saves each generated schematic unchanged} {
     set home [fresh xschem-home]
     file mkdir [file join $home .xschem]
-    set rcfile [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
-        sky130A libs.tech xschem xschemrc]
+    set rcfile [file join [snarl::gen::kit] libs.tech xschem xschemrc]
     set changed {}
     foreach path [lsort [glob -directory $exportSchematics snarl__*.sch]] {
         set saved [file join $scratch resaved.sch]
