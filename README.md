@@ -31,9 +31,9 @@ are drawn.
 
 ## Tools
 
-You need the SKY130A PDK under `$PDK_ROOT`, and these tools on `PATH`. Every
-script reads the kit from `PDK_ROOT`, and stops with a message that names it
-when it is not set or holds no `sky130A`.
+You need the SKY130A PDK under `$PDK_ROOT`. Every script reads the kit from
+`PDK_ROOT`, and stops with a message that names it when it is not set or holds
+no `sky130A`. You also need these tools on `PATH`:
 
 | tool | used for |
 |---|---|
