@@ -81,7 +81,15 @@ three neighbouring gates at the contacted pitch nearly fill the contact row.
 An output that joins both planes crosses the row in li1 only where the pads
 beside it leave 0.51 um between their li1, about 0.68 um between contact
 centres. ``snarl__o21ai_1`` makes that room by drawing its outer pad wide
-towards the cell edge. ``snarl__a21oi_1`` joins its output in met1 instead.
+towards the cell edge. ``snarl__a21oi_1`` joins its output in met1 instead,
+over the left end of its A1 pin.
+
+The router reaches a li1 pin through the kit's L1M1 via, whose met1 is
+0.29 um wide and must stay 0.14 um from other met1. A pin under a met1 bar
+therefore needs room for that via beside the bar. In ``snarl__a21oi_1`` the
+A1 pin reaches right over the A2 gate to x = 1.335 um and takes the via at
+x = 1.15 um, 0.185 um clear of the output's bar, and the A2 pad is drawn wide
+towards the cell edge to make that room.
 
 The n-diffusion window is 0.52 um tall and holds one level of li1, so a node
 whose two n-side contacts lie on either side of another contact is joined in
