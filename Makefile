@@ -17,7 +17,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views test unit signoff pending clean
+.PHONY: all schematics netlists layouts extract characterise views access test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -66,10 +66,16 @@ views: layouts characterise
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
 
-# Unit tests and sign-off, both run whatever the other gives
+# Pin access of every row cell in each row orientation, one openroad run a
+# cell and orientation under build/access
+access: $(LEFS) lef/snarl_site.lef
+	tclsh block/access_run.tcl --jobs 2
+
+# Unit tests, pin access and sign-off, each run whatever the others give
 test: netlists layouts characterise
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory access || status=1; \
 	signoff run signoff/snarl.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
