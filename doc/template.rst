@@ -11,34 +11,34 @@ and ``template::violations`` checks them against the kit rules that set them.
 Figures
 -------
 
-=====================  ==============================  ===========================
-figure                 value                           set by
-=====================  ==============================  ===========================
-row height             2.38 um                         7 met1 tracks of 0.34 um
-site                   ``snarl_site``, 0.46 x 2.38 um  CLASS CORE, SYMMETRY Y
-rails                  met1, 0.48 um, centred on the   li1 (0.17 um) beneath, one
-                       cell edges                      mcon a site
-pins                   li1, on x = 0.23 + 0.46 k and   met1 tracks j = 1 to 5
-                       y = 0.17 + 0.34 j
-n-well edge            y = 1.13 um                     difftap.9 (>= 1.095),
-                                                       difftap.8 (<= 1.17)
-n-well band            x from -0.19 um to width +      difftap.8 at a row's ends,
-                       0.19 um, up to 2.38 um          nwell.1
-NMOS window            y = 0.235 to 0.755 um           poly.8 with poly.2 to the
-                                                       mirrored row
-gate contact row       licon at y = 0.945 to 1.115 um  licon.14 below,
-                                                       licon.9 above
-implant edge           nsdm below and psdm above       licon.9 and psdm.5a
-                       y = 1.225 um
-PMOS window            y = 1.35 to 2.145 um            psdm.5a, poly.8 with poly.2
-hvtp, areaid.standardc hvtp over the psdm band,        every logic cell
-                       areaid.standardc over the cell
-diffusion inset        0.135 um from each side edge    difftap.3 (0.27 um)
-npc band               y = 0.845 to 1.215 um, across   npc.2, 0.1 um round each
-                       every logic cell                poly contact
-tap pitch              65 sites (29.9 um)              LU.2, LU.3 (15 um)
-implant overhang       0.19 um past top and bottom     the mirrored row's bands
-=====================  ==============================  ===========================
+=======================  ==============================  ===========================
+figure                   value                           set by
+=======================  ==============================  ===========================
+row height               2.38 um                         7 met1 tracks of 0.34 um
+site                     ``snarl_site``, 0.46 x 2.38 um  CLASS CORE, SYMMETRY Y
+rails                    met1, 0.48 um, centred on the   li1 (0.17 um) beneath, one
+                         cell edges                      mcon a site
+pins                     li1, on x = 0.23 + 0.46 k and   met1 tracks j = 1 to 5
+                         y = 0.17 + 0.34 j
+n-well edge              y = 1.13 um                     difftap.9 (>= 1.095),
+                                                         difftap.8 (<= 1.17)
+n-well band              x from -0.19 um to width +      difftap.8 at a row's ends,
+                         0.19 um, up to 2.38 um          nwell.1
+NMOS window              y = 0.235 to 0.755 um           poly.8 with poly.2 to the
+                                                         mirrored row
+gate contact row         licon at y = 0.945 to 1.115 um  licon.14 below,
+                                                         licon.9 above
+implant edge             nsdm below and psdm above       licon.9 and psdm.5a
+                         y = 1.225 um
+PMOS window              y = 1.35 to 2.145 um            psdm.5a, poly.8 with poly.2
+hvtp, areaid.standardc   hvtp over the psdm band,        every logic cell
+                         areaid.standardc over the cell
+diffusion inset          0.135 um from each side edge    difftap.3 (0.27 um)
+npc band                 y = 0.845 to 1.215 um, across   npc.2, 0.1 um round each
+                         every logic cell                poly contact
+tap pitch                65 sites (29.9 um)              LU.2, LU.3 (15 um)
+implant overhang         0.19 um past top and bottom     the mirrored row's bands
+=======================  ==============================  ===========================
 
 The n-well band reaches 0.19 um past both side edges, so a cell at the end of
 a row still has its PMOS diffusion enclosed by 0.18 um. Bands that overlap a
@@ -132,3 +132,68 @@ apart in interior rows, shifted by D in alternate rows, and D apart in the
 first and last rows. You therefore give D as half the in-row pitch, at most
 14.95 um, unless a block run shows that taps in the neighbouring row, which
 shares the n-well, count for the 15 um rule.
+
+Pin access
+----------
+
+Every signal pin of a row cell must be reachable by OpenROAD's detailed router
+in each of the four orientations that rows use (N, FS, FN and S). Sign-off's
+lef check does not judge router access, so you run the project's own test::
+
+    make access
+
+The test starts one ``openroad`` run of ``block/access.tcl`` for each drawn
+row cell and orientation, two at a time, each in its own folder under
+``build/access/``. A run reads the kit's technology LEF,
+``lef/snarl_site.lef`` and the cell's built LEF, and builds a block that
+holds the cell alone, with every signal pin tied to a block port of its own
+name. The block has two rows, R0 below MX, with one row height and four sites
+of margin round them. Cells in N and FN are placed in the R0 row, and cells in
+FS and S in the MX row. The ports are placed on the block edges in met2 and
+met3, and ``global_route`` and ``detailed_route`` route the signals on met1 to
+met4. Supplies are not routed.
+
+The core origin lies at x = 1.84 um and y = 2.38 um, a multiple of 0.46 um and
+of 0.34 um, so the pin grid of the cell falls on the tracks in every
+orientation.
+
+===============  ===============  ===============  =========================
+layers           x offset, pitch  y offset, pitch  set by
+===============  ===============  ===============  =========================
+li1, met1, met2  0.23, 0.46 um    0.17, 0.34 um    the pin grid
+met3             0.34, 0.68 um    0.34, 0.68 um    the kit's technology LEF
+met4             0.46, 0.92 um    0.46, 0.92 um    the kit's technology LEF
+===============  ===============  ===============  =========================
+
+A run passes only when openroad exits with 0, its log holds no error (an
+unreachable pin stops detailed routing with DRT-0073), detailed routing
+completes, the router's last violation count is 0, every signal net is routed
+and the router's report (``drc.rpt``) holds no violation. A cell with no signal
+pin is reported as "no signal pin", which is neither a pass nor a failure.
+Anything else fails, for example a missing LEF, a missing ``openroad``, a log
+that ends early or a line of the router's report that cannot be read. Each
+cell and orientation gets one line on the terminal and in
+``build/access/report.txt``, and a count closes both. ``make access`` fails
+when any run fails, and ``make test`` runs it.
+
+The results below come from ``taskset -c 0,1 make access`` at commit 158e621,
+which took 16.1 s.
+
+==============  =======  =======  =======  =======  ============================
+cell            N        FS       FN       S        note
+==============  =======  =======  =======  =======  ============================
+snarl__tap_1    no pin   no pin   no pin   no pin   no signal pin
+snarl__inv_1    pass     pass     pass     pass
+snarl__a21oi_1  fail     fail     fail     fail     no access point for A1
+snarl__maj3i_1  pass     pass     pass     pass     A is reached on its met1 bar
+snarl__o21ai_1  pass     pass     pass     pass
+==============  =======  =======  =======  =======  ============================
+
+In ``snarl__a21oi_1`` the met1 of Y covers the grid point of A1, and an mcon on
+A1 would need met1 beyond A1's li1. The router stops at the first pin that it
+cannot reach, so the line names A1 alone. In ``snarl__maj3i_1`` the router
+lands a via on the met1 bar of A in every orientation, never on A's li1 pads.
+
+The fault ``access_pin_covered`` draws metal1 over the whole li1 pad of A in a
+copy of ``snarl__inv_1``, and the test must then fail on that cell with "no
+access point for A (DRT-0073)".

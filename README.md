@@ -40,6 +40,7 @@ You need the SKY130A PDK under `$PDK_ROOT`, and these tools on `PATH`:
 | magic | layout, GDS and LEF |
 | ngspice | characterisation in `char/`, and through `signoff` |
 | netgen, klayout | through `signoff` |
+| openroad | pin-access test in `block/` |
 | signoff | the project's sign-off |
 
 `signoff` is the project's sign-off command. Its last line is its verdict, and
@@ -53,8 +54,14 @@ On a fresh machine, run:
 
 ```
 make          # netlists, layouts, LEF, extraction, Liberty and Verilog in build/
-make test     # unit tests, then signoff run signoff/snarl.toml
+make access   # pin-access test of every row cell, in build/access/
+make test     # unit tests, pin-access test, then signoff run signoff/snarl.toml
 ```
+
+`make access` routes a tiny block of each drawn row cell in each row
+orientation (N, FS, FN and S) with OpenROAD and fails when the detailed router
+cannot reach a signal pin. The Pin access section of the Row template guide
+describes the test and its results.
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`,
 `lib/` and `verilog/`, and `make schematics`
@@ -68,9 +75,11 @@ freshly generated ones.
 ## Testing
 
 `make test` runs the tcltest suites in `tests/`, whose last line reads
-`N passed, N failed`, then `signoff run signoff/snarl.toml`, then prints the
-open items of `signoff/pending`. CI runs `.ci/run`, which installs the Debian
-packages it needs and runs `make test`.
+`N passed, N failed`, then the pin-access test, which closes with a count of
+the cells and orientations that passed and failed, then
+`signoff run signoff/snarl.toml`, then prints the open items of
+`signoff/pending`. It fails when any of the three fails. CI runs `.ci/run`,
+which installs the Debian packages it needs and runs `make test`.
 
 | run of `.ci/run` on a clean clone | wall time | verdict |
 |---|---|---|
