@@ -5,8 +5,9 @@ This table keeps every failing case that was found in the plan or while the
 library was built, with its fix and what covers it. Cases 1 to 10 come from
 the review of the first plan, case 11 from the second review of the plan, and
 cases 12 to 20 from building the first cells, the generator and the
-characteriser. A case that no test or run
-covers yet says so.
+characteriser, and cases 21 and 22 from a review of the central cells after
+they landed, with the facts of a trial place-and-route. A case that no test
+or run covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +176,27 @@ covers yet says so.
      - None yet. A transition from rest for each arc would change the one
        walk per session. Listed in ``signoff/pending``.
      - ``signoff run``: arcs printed these differences and passed them.
+   * - 21
+     - Y's met1 bar on a21oi_1 (x 0.59 to 0.82 um) lay over the A1 pin,
+       whose li1 ended at x 0.995 um, so the met1 of every via on A1 came
+       within 0.14 um of Y. OpenROAD stopped with DRT-0073 on every a21oi_1
+       instance of a trial block.
+     - serious: no block with a21oi_1 can be routed
+     - The A2 pad is drawn wide to the right, and the A1 pin reaches over
+       the A2 gate to x 1.335 um, so the router's via lands on A1 at
+       x 1.15 um, 0.185 um clear of Y's bar. The cell stays 4 sites and its
+       devices are unchanged. A pin-access test now routes a tiny block of
+       every row cell in N, FS, FN and S.
+     - ``make access`` in ``make test``: every signal pin of every drawn
+       cell reached in all four orientations. Tests in
+       ``tests/access.test``, and the access_pin_covered fault in
+       ``signoff run``.
+   * - 22
+     - The characteriser, the netlist export, a generator test, the Makefile
+       and ``.ci/run`` fell back to a fixed install path when PDK_ROOT was
+       not set, so a machine without the kit there would build against
+       whatever stood at that path.
+     - moderate
+     - Every script reads the kit from PDK_ROOT and stops with a message
+       naming PDK_ROOT when it is not set or holds no sky130A.
+     - Tests kit-1.1 to kit-2.4 in ``tests/kit.test``.
