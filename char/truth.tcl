@@ -243,6 +243,12 @@ proc snarl::char::truth {cell} {
 
 # Truth table of CELL from its -stages field, in the form of truth
 proc snarl::char::stage_truth {cell} {
+    variable root
+    if {[catch {package present snarlgen}]} {
+        set generator [file join $root gen]
+        if {$generator ni $::auto_path} { lappend ::auto_path $generator }
+        package require snarlgen
+    }
     set inputs [snarl::get $cell inputs]
     set outputs [snarl::get $cell outputs]
     set stages [snarl::get $cell stages]
