@@ -137,6 +137,65 @@ proc snarl::char::Seconds {nanoseconds} {
 proc snarl::char::sourceName {pin} { return "Vin_$pin" }
 proc snarl::char::loadName {pin} { return "Cload_$pin" }
 proc snarl::char::chargeNode {name} { return "charge_$name" }
+proc snarl::char::restNode {step pin} { return "rest${step}_$pin" }
+proc snarl::char::restSource {step} { return "Vrest${step}_in" }
+proc snarl::char::restLoad {step pin} { return "Cload_rest${step}_$pin" }
+
+# Steps of PLAN that measure an arc, each of which has a copy at rest
+proc snarl::char::restSteps {plan} {
+    set found {}
+    set step 0
+    foreach record [dict get $plan steps] {
+        if {[llength [dict get $record arcs]]} { lappend found $step }
+        incr step
+    }
+    return $found
+}
+
+# PWL points of the switched input of the copy at rest for STEP, which
+# switches at the start of the first step
+proc snarl::char::restPwl {plan step ramp vdd} {
+    set record [lindex [dict get $plan steps] $step]
+    set inputs [dict get $plan inputs]
+    set index [lsearch -exact $inputs [dict get $record input]]
+    set count [llength $inputs]
+    set before [expr {[bit [dict get $record from] $index $count] * $vdd}]
+    set after [expr {[bit [dict get $record to] $index $count] * $vdd}]
+    set start [stepStart 0]
+    return [list 0 $before [Seconds $start] $before [Seconds [expr {$start + $ramp}]] $after]
+}
+
+# Lines of the copy of the cell that rests at the from-vector of STEP and
+# switches its input once
+proc snarl::char::restCopy {plan step ramp vdd load} {
+    set cell [dict get $plan cell]
+    set inputs [dict get $plan inputs]
+    set record [lindex [dict get $plan steps] $step]
+    set switched [dict get $record input]
+    set count [llength $inputs]
+
+    # Tie each port to its own node, a held level or a shared rail
+    set nodes {}
+    foreach port [snarl::ports $cell] {
+        set index [lsearch -exact $inputs $port]
+        if {$port eq $switched || $port in [dict get $plan outputs]} {
+            lappend nodes [restNode $step $port]
+        } elseif {$index >= 0} {
+            lappend nodes [expr {[bit [dict get $record from] $index $count] ? "rest_high" : "rest_low"}]
+        } elseif {$port in {VPWR VPB}} {
+            lappend nodes rest_VPWR
+        } else {
+            lappend nodes $port
+        }
+    }
+
+    set lines [list "[restSource $step] [restNode $step $switched] 0 PWL([restPwl $plan $step $ramp $vdd])" \
+        "Xrest$step $nodes $cell"]
+    foreach pin [dict get $plan outputs] {
+        lappend lines "[restLoad $step $pin] [restNode $step $pin] 0 [format %.6ge-12 $load]"
+    }
+    return $lines
+}
 
 # Deck that plays the walk of PLAN at CORNER over every grid point
 # Options: -netlist PATH, -models PATH ("" for none), -slews, -loads
@@ -269,6 +328,96 @@ proc snarl::char::deck {plan corner args} {
         }
         incr slewIndex
     }
+
+    # Load the copies at rest as a second circuit and run them over the grid
+    lappend lines "source [restFile]"
+    set start [Seconds [stepStart 0]]
+    set end [Seconds [stepStart 1]]
+    set stop [Seconds [expr {[stepStart 1] + $stepTime / 10.0}]]
+    set slewIndex 0
+    foreach slew [dict get $settings -slews] {
+        set ramp [expr {$slew / ($slewHigh - $slewLow)}]
+        set loadIndex 0
+        foreach load [dict get $settings -loads] {
+            set point "$slewIndex $loadIndex"
+            foreach step [restSteps $plan] {
+                lappend lines "alter @[restSource $step]\[pwl\] = \[ [restPwl $plan $step $ramp $vdd] \]"
+                foreach pin $outputs {
+                    lappend lines "alter [restLoad $step $pin] capacitance=[format %.6ge-12 $load]"
+                }
+            }
+            lappend lines "tran [Seconds $printStep] $stop 0 [Seconds $largestStep]"
+
+            # Measure every arc, and every output at the end of the step
+            foreach step [restSteps $plan] {
+                set record [lindex $steps $step]
+                set input [restNode $step [dict get $record input]]
+                set inputEdge [dict get $record edge]
+                foreach arc [dict get $record arcs] {
+                    set output [dict get $arc output]
+                    set outputEdge [dict get $arc output_edge]
+                    set node [restNode $step $output]
+                    set name "${output}_$step"
+                    if {$outputEdge eq "rise"} {
+                        lassign [list $low $high] first second
+                    } else {
+                        lassign [list $high $low] first second
+                    }
+                    lappend lines \
+                        "meas tran rd_$name trig v($input) val=$half td=$start $inputEdge=1 targ v($node) val=$half td=$start $outputEdge=1" \
+                        "echo \"@ $point rest_delay $step $output \$&rd_$name\"" \
+                        "meas tran rs_$name trig v($node) val=$first td=$start $outputEdge=1 targ v($node) val=$second td=$start $outputEdge=1" \
+                        "echo \"@ $point rest_slew $step $output \$&rs_$name\""
+                }
+                foreach output $outputs {
+                    lappend lines "meas tran rv_${output}_$step find v([restNode $step $output]) at=$end" \
+                        "echo \"@ $point rest_level $step $output \$&rv_${output}_$step\""
+                }
+            }
+            lappend lines "destroy all"
+            incr loadIndex
+        }
+        incr slewIndex
+    }
     lappend lines "echo \"@ done\"" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# File of the second circuit, in the run folder
+proc snarl::char::restFile {} { return rest.sp }
+
+# Second circuit of the session of PLAN at CORNER: one copy of the cell for
+# each measured step, held at the step's from-vector from time zero, so
+# that the operating point settles its inner nodes as a single transition
+# from rest does. Each copy switches its input once, all at the same time.
+# Options as for deck.
+proc snarl::char::restDeck {plan corner args} {
+    variable slews
+    variable loads
+    variable options
+    variable slewHigh
+    variable slewLow
+    set cell [dict get $plan cell]
+    set settings [dict merge [dict create -netlist {} -models [models] -slews $slews -loads $loads] $args]
+    set vdd [dict get $corner vdd]
+
+    # Write the title and load the models
+    set lines [list "* $cell at [dict get $corner name] from rest, written by snarl::char"]
+    if {[dict get $settings -models] ne {}} {
+        lappend lines ".lib \"[dict get $settings -models]\" [dict get $corner process]"
+    }
+    lappend lines ".include \"[dict get $settings -netlist]\"" \
+        ".temp [dict get $corner temp]" \
+        ".options [join $options]" {}
+
+    # Hold the supplies and the side inputs, and add every copy
+    lappend lines "Vrest_VPWR rest_VPWR 0 $vdd" "VVGND VGND 0 0" "VVNB VNB 0 0" \
+        "Vrest_high rest_high 0 $vdd" "Vrest_low rest_low 0 0"
+    set ramp [expr {[lindex [dict get $settings -slews] 0] / ($slewHigh - $slewLow)}]
+    set load [lindex [dict get $settings -loads] 0]
+    foreach step [restSteps $plan] {
+        lappend lines {*}[restCopy $plan $step $ramp $vdd $load]
+    }
+    lappend lines .end
     return "[join $lines \n]\n"
 }

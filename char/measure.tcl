@@ -47,6 +47,7 @@ proc snarl::char::parse {output plan args} {
     }
 
     # Read every tagged line
+    set kinds {charge delay slew level rest_delay rest_slew rest_level}
     set values [dict create]
     set done 0
     set number 0
@@ -63,10 +64,10 @@ proc snarl::char::parse {output plan args} {
             set value [lindex $words 3]
         } elseif {[lindex $words 1] eq "leakage" && [llength $words] == 3} {
             error "$cell: $source, line $number: no value for the leakage of vector [lindex $words 2], so its operating point failed"
-        } elseif {[llength $words] == 7 && [lindex $words 3] in {charge delay slew level}} {
+        } elseif {[llength $words] == 7 && [lindex $words 3] in $kinds} {
             set key [lrange $words 1 5]
             set value [lindex $words 6]
-        } elseif {[llength $words] == 6 && [lindex $words 3] in {charge delay slew level}} {
+        } elseif {[llength $words] == 6 && [lindex $words 3] in $kinds} {
             error "$cell: $source, line $number: no value for [lrange $words 3 5] at grid point [lrange $words 1 2], so its measure failed"
         } else {
             error "$cell: $source, line $number: cannot read \"$line\""
@@ -104,6 +105,15 @@ proc snarl::char::parse {output plan args} {
                 }
                 foreach output $outputs {
                     lappend wanted [list $slew $load level $step $output]
+                }
+                if {[llength [dict get $record arcs]]} {
+                    foreach arc [dict get $record arcs] {
+                        lappend wanted [list $slew $load rest_delay $step [dict get $arc output]] \
+                            [list $slew $load rest_slew $step [dict get $arc output]]
+                    }
+                    foreach output $outputs {
+                        lappend wanted [list $slew $load rest_level $step $output]
+                    }
                 }
                 incr step
             }
@@ -159,6 +169,13 @@ proc snarl::char::figures {plan corner values args} {
                             (vector [dict get $record to]), where it should settle to [expr {$level * $vdd}] V,\
                             at input slew [lindex $slewList $slew] ns and load [lindex $loadList $load] pF"
                     }
+                    if {![llength [dict get $record arcs]]} { continue }
+                    set value [dict get $values [list $slew $load rest_level $step $output]]
+                    if {abs($value - $level * $vdd) > $settled * $vdd} {
+                        error "$cell: output $output of the copy at rest is at $value V at the end of step $step\
+                            (vector [dict get $record to]), where it should settle to [expr {$level * $vdd}] V,\
+                            at input slew [lindex $slewList $slew] ns and load [lindex $loadList $load] pF"
+                    }
                 }
             }
         }
@@ -208,11 +225,15 @@ proc snarl::char::figures {plan corner values args} {
                 }
                 dict lappend samples "$pin [dict get $record edge]" [expr {$inputCharge / $vdd * 1e-3}]
 
+                # Take the slower delay and the slower transition of the
+                # walk and the copy at rest, and the energy of the walk
                 foreach arc $measured {
                     set output [dict get $arc output]
-                    dict set tables $output delay $point [expr {[dict get $values [list $slew $load delay $step $output]] * 1e9}]
-                    dict set tables $output transition $point [expr {[dict get $values [list $slew $load slew $step $output]] * 1e9}]
+                    lassign [Slower $values $point $step $output] delay transition rest
+                    dict set tables $output delay $point $delay
+                    dict set tables $output transition $point $transition
                     dict set tables $output energy $point [expr {$energy * 1e-3}]
+                    dict set tables $output rest $point $rest
                 }
             }
         }
@@ -221,7 +242,8 @@ proc snarl::char::figures {plan corner values args} {
             lappend arcs [dict merge $arc [dict create \
                 delay [Grid [dict get $tables $output delay] $slewList $loadList] \
                 transition [Grid [dict get $tables $output transition] $slewList $loadList] \
-                energy [Grid [dict get $tables $output energy] $slewList $loadList]]]
+                energy [Grid [dict get $tables $output energy] $slewList $loadList] \
+                rest [Grid [dict get $tables $output rest] $slewList $loadList]]]
         }
         incr step
     }
@@ -243,6 +265,18 @@ proc snarl::char::figures {plan corner values args} {
         pins $pins arcs $arcs]
 }
 
+# Delay and transition in ns of the arc to OUTPUT in STEP at POINT, each
+# the slower of the walk and the copy at rest, and 1 where the delay is
+# that of the copy at rest
+proc snarl::char::Slower {values point step output} {
+    set walkDelay [dict get $values [list {*}$point delay $step $output]]
+    set restDelay [dict get $values [list {*}$point rest_delay $step $output]]
+    set walkSlew [dict get $values [list {*}$point slew $step $output]]
+    set restSlew [dict get $values [list {*}$point rest_slew $step $output]]
+    set rest [expr {$restDelay > $walkDelay}]
+    return [list [expr {max($walkDelay, $restDelay) * 1e9}] [expr {max($walkSlew, $restSlew) * 1e9}] $rest]
+}
+
 # Rows of one table, a row for each slew and a column for each load
 proc snarl::char::Grid {points slewList loadList} {
     set table {}
@@ -256,7 +290,7 @@ proc snarl::char::Grid {points slewList loadList} {
     return $table
 }
 
-# Index of the slowest of TABLES (by delay) at each grid point
+# Index of the largest of TABLES at each grid point, the first of equals
 proc snarl::char::slowest {tables} {
     set choice {}
     set rowCount [llength [lindex $tables 0]]
@@ -294,9 +328,10 @@ proc snarl::char::pick {tables choice} {
     return $result
 }
 
-# Timing groups of FIGURES: for each input and output, the default group of
-# the slowest side state at each grid point, then one group for each side
-# state when there are several
+# Timing groups of FIGURES: for each input and output, the default group
+# with the slowest delay and transition of any side state at each grid
+# point and the energy of the state whose delay it takes, then one group
+# for each side state when there are several
 proc snarl::char::groups {figures} {
     set pairs [dict create]
     foreach output [dict get $figures outputs] {
@@ -319,7 +354,8 @@ proc snarl::char::groups {figures} {
             dict set sides [dict get $arc side] [dict get $arc output_edge] $arc
         }
 
-        # Build the default group from the slowest side state at each point
+        # Build the default group from the slowest side state at each
+        # point, with the slowest transition of any side state there
         set group [dict create input $input output $output side {} \
             sense [sense [lmap arc $members {list [dict get $arc input_edge] [dict get $arc output_edge]}]]]
         foreach edge {rise fall} {
@@ -328,10 +364,12 @@ proc snarl::char::groups {figures} {
                 set arc
             }]
             if {![llength $candidates]} { continue }
-            set choice [slowest [lmap arc $candidates {dict get $arc delay}]]
-            foreach kind {delay transition energy} {
-                dict set group $edge $kind [pick [lmap arc $candidates {dict get $arc $kind}] $choice]
+            foreach kind {delay transition} {
+                set tables [lmap arc $candidates {dict get $arc $kind}]
+                dict set group $edge $kind [pick $tables [slowest $tables]]
             }
+            set choice [slowest [lmap arc $candidates {dict get $arc delay}]]
+            dict set group $edge energy [pick [lmap arc $candidates {dict get $arc energy}] $choice]
         }
         lappend groups $group
 

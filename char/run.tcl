@@ -35,8 +35,8 @@ proc snarl::char::netlist {cell {projectRoot {}}} {
 }
 
 # Run every session of SESSIONS, at most JOBS at a time. A session is a
-# dict with folder and deck; each gets output, seconds, and status 0 or the
-# error.
+# dict with folder, deck and rest, the second circuit, which is optional;
+# each gets output, seconds, and status 0 or the error.
 proc snarl::char::sessions {sessions jobs} {
     variable spiceInit
     variable Running
@@ -54,6 +54,9 @@ proc snarl::char::sessions {sessions jobs} {
         file mkdir $folder
         WriteFile [file join $folder .spiceinit] $init
         WriteFile [file join $folder deck.sp] [dict get $session deck]
+        if {[dict exists $session rest]} {
+            WriteFile [file join $folder [restFile]] [dict get $session rest]
+        }
     }
 
     # Start sessions as others finish
@@ -158,9 +161,9 @@ proc snarl::char::characterise {cells args} {
     dict for {cell plan} $plans {
         foreach corner $corners {
             set folder [file join $runs char-$cell-[dict get $corner name]]
+            set circuit [list -netlist [dict get $netlists $cell] -models [dict get $settings -models] {*}$grid]
             lappend sessions [dict create cell $cell corner $corner folder $folder \
-                deck [deck $plan $corner -netlist [dict get $netlists $cell] \
-                    -models [dict get $settings -models] {*}$grid]]
+                deck [deck $plan $corner {*}$circuit] rest [restDeck $plan $corner {*}$circuit]]
         }
     }
     {*}$log "characterise: [llength $sessions] ngspice sessions for [dict size $plans] cells at [llength $corners] corners, [dict get $settings -jobs] at a time"

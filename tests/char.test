@@ -266,6 +266,56 @@ test char-4.2 {every step of a plan switches one input and lists its arcs} -body
     list $count [llength [snarl::char::arcs snarl__a21oi_1]]
 } -result {10 10}
 
+test char-4.3 {each measured step has one copy of the cell that rests at its from-vector and switches once} -body {
+    set plan [snarl::char::plan snarl__a21oi_1]
+    set deck [snarl::char::restDeck $plan $typical -netlist a21oi.spice -models {} -slews {0.12} -loads {0.005}]
+    set problems {}
+    set copies 0
+    set step 0
+    foreach record [dict get $plan steps] {
+        set copy [regexp -inline -line "^Xrest$step .*\$" $deck]
+        set source [regexp -inline -line "^Vrest${step}_in .*\$" $deck]
+        if {![llength [dict get $record arcs]]} {
+            if {[llength $copy] || [llength $source]} { lappend problems "step $step has a copy but no arc" }
+            incr step
+            continue
+        }
+        incr copies
+
+        # Held inputs at the from-vector, the switched one on its own source
+        set nodes [lrange [lindex $copy 0] 1 end-1]
+        set index 0
+        foreach pin [dict get $plan inputs] node [lrange $nodes 0 2] {
+            set level [snarl::char::bit [dict get $record from] $index 3]
+            if {$pin eq [dict get $record input]} {
+                set expected rest${step}_$pin
+            } else {
+                set expected [expr {$level ? "rest_high" : "rest_low"}]
+            }
+            if {$node ne $expected} { lappend problems "step $step: $pin on $node, not $expected" }
+            incr index
+        }
+        if {[lrange $nodes 3 end] ne "VGND VNB rest_VPWR rest_VPWR rest${step}_Y"} {
+            lappend problems "step $step: supplies and output on [lrange $nodes 3 end]"
+        }
+
+        # One ramp, at the start of the first step
+        regexp {PWL\(([^)]*)\)} [lindex $source 0] -> points
+        set index [lsearch -exact [dict get $plan inputs] [dict get $record input]]
+        set before [expr {[snarl::char::bit [dict get $record from] $index 3] * 1.8}]
+        set after [expr {[snarl::char::bit [dict get $record to] $index 3] * 1.8}]
+        set start [snarl::char::stepStart 0]
+        if {[llength $points] != 6 || [lindex $points 1] != $before || [lindex $points 3] != $before
+                || [lindex $points 5] != $after || abs([lindex $points 2] - $start * 1e-9) > 1e-15} {
+            lappend problems "step $step: PWL $points"
+        }
+        incr step
+    }
+    set walk [snarl::char::deck $plan $typical -netlist a21oi.spice -models {} -slews {0.12} -loads {0.005}]
+    list $copies [llength [regexp -all -inline -line {^Xrest} $deck]] $problems \
+        [regexp -all -line {^X} $walk] [regexp -all -line {^source rest\.sp$} $walk]
+} -result {10 10 {} 1 1}
+
 # Slowest side state, in both orders
 set early {{1.0 5.0} {2.0 6.0}}
 set late {{2.0 4.0} {1.0 7.0}}
@@ -292,15 +342,30 @@ proc default_group {arcs} {
     }
 }
 
-test char-5.3 {the default group takes delay, slew and energy of the slowest side state} -body {
-    default_group [list [side_arc {{A1 0}} $early {{10 50} {20 60}} {{100 500} {200 600}}] \
+test char-5.3 {the default group takes the slowest delay and slew and the energy of the slowest delay} -body {
+    default_group [list [side_arc {{A1 0}} $early {{12 50} {20 62}} {{100 500} {200 600}}] \
         [side_arc {{A1 1}} $late {{11 51} {21 61}} {{101 501} {201 601}}]]
-} -result {{{2.0 5.0} {2.0 7.0}} {{11 50} {20 61}} {{101 500} {200 601}}}
+} -result {{{2.0 5.0} {2.0 7.0}} {{12 51} {21 62}} {{101 500} {200 601}}}
 
 test char-5.4 {the default group is the same with the side states in the other order} -body {
     default_group [list [side_arc {{A1 1}} $late {{11 51} {21 61}} {{101 501} {201 601}}] \
-        [side_arc {{A1 0}} $early {{10 50} {20 60}} {{100 500} {200 600}}]]
-} -result {{{2.0 5.0} {2.0 7.0}} {{11 50} {20 61}} {{101 500} {200 601}}}
+        [side_arc {{A1 0}} $early {{12 50} {20 62}} {{100 500} {200 600}}]]
+} -result {{{2.0 5.0} {2.0 7.0}} {{12 51} {21 62}} {{101 500} {200 601}}}
+
+# Walk against the copy at rest, in both orders
+proc slower_of {walkDelay restDelay walkSlew restSlew} {
+    set values [dict create {0 0 delay 3 Y} $walkDelay {0 0 rest_delay 3 Y} $restDelay \
+        {0 0 slew 3 Y} $walkSlew {0 0 rest_slew 3 Y} $restSlew]
+    return [lmap value [snarl::char::Slower $values {0 0} 3 Y] {format %.4g $value}]
+}
+
+test char-5.8 {a copy at rest with the slower delay gives the delay, and the walk the slower slew} -body {
+    slower_of 2.5e-10 2.7e-10 1.3e-10 1.2e-10
+} -result {0.27 0.13 1}
+
+test char-5.9 {the walk with the slower delay gives the delay, and the copy at rest the slower slew} -body {
+    slower_of 2.7e-10 2.5e-10 1.2e-10 1.3e-10
+} -result {0.27 0.13 0}
 
 test char-5.5 {timing sense follows the edges} -body {
     list [snarl::char::sense {{rise fall} {fall rise}}] [snarl::char::sense {{rise rise} {fall fall}}] \
