@@ -17,7 +17,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views test unit signoff pending clean
+.PHONY: all schematics netlists layouts extract characterise views test unit signoff agreement pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -66,11 +66,13 @@ views: layouts characterise
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
 
-# Unit tests and sign-off, both run whatever the other gives
+# Unit tests, sign-off and the tables against sign-off's ngspice, each
+# run whatever the others give
 test: netlists layouts characterise
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/snarl.toml || status=1; \
+	tclsh char/agreement.tcl build/signoff/snarl/report.json || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -79,6 +81,10 @@ unit: netlists layouts characterise
 
 signoff: netlists layouts characterise
 	signoff run signoff/snarl.toml
+
+# Tables against the last sign-off run
+agreement:
+	tclsh char/agreement.tcl build/signoff/snarl/report.json
 
 pending:
 	@echo "Open items (signoff/pending):"
