@@ -12,7 +12,8 @@ function in ``cells/snarl.tcl``. An arc is one input switching in one state
 of the other inputs (its side state) while an output changes. A greedy walk
 turns the arcs into one input sequence that starts at vector 0, switches one
 input at each step and covers every arc. One ngspice session for each cell
-and corner plays that sequence at every point of a slew and load grid.
+and corner plays that sequence at every point of a slew and load grid, and
+then measures each arc again in a copy of the cell that starts at rest.
 
 Running the characteriser
 -------------------------
@@ -36,8 +37,9 @@ file                                        contents
 ``build/lib/snarl__ss_100C_1v60.lib``       the same at the slow corner
 ``build/verilog/CELL.v``                    the logic of ``verilog/logic/CELL.v``
                                             with a ``specify`` block
-``build/run/char-CELL-CORNER/``             ``deck.sp``, ``.spiceinit`` and
-                                            ``ngspice.log`` of one session
+``build/run/char-CELL-CORNER/``             ``deck.sp``, ``rest.sp``,
+                                            ``.spiceinit`` and ``ngspice.log``
+                                            of one session
 ==========================================  ===================================
 
 The first lines of every Liberty and Verilog file name the command that made
@@ -103,17 +105,41 @@ The transient takes adaptive steps of up to 1 ns, with reltol 1e-5, abstol
 thirds too high. gmin is 1e-15 S, because the default 1e-12 S passes more
 current than an hvt device leaks.
 
+The walk reaches some arcs with an inner node of a stack at another voltage
+than a cell that has rested in the same state, so the delay along the walk can
+be shorter than that of a single transition from rest. Each session therefore
+also loads a second circuit, ``rest.sp``, which holds one copy of the cell for
+every step of the walk that measures an arc. A copy is held at the step's
+from-vector from time zero, so the operating point sets its inner nodes as in
+a cell at rest, and only the step's input switches, once, at 10 ns. The copies
+share a supply, hold their other inputs at fixed levels and each drive a load
+of their own. Once the walk has run over the grid, the control block sources
+``rest.sp`` and runs a transient of 11 ns at every grid point, with the same
+options, thresholds and measures.
+
+The copies are kept out of the walk's circuit for two reasons. Beside the walk,
+every copy would be simulated over every step of the walk, where in a circuit
+of their own they all switch within one step. A trial with the copies beside
+the walk also stopped a transient of ``snarl__maj3i_1`` at tt_025C_1v80 with
+"Timestep too small" at the end of an input ramp, at a grid point that moved
+as the deck changed. Energy and pin capacitance come from the walk alone,
+because the charge integrators are in the walk's circuit and the copies carry
+none.
+
 =======================  ==========================================================
 figure                   measured as
 =======================  ==========================================================
 delay                    from 50% of the input to 50% of the output, in the step
-                         that first covers the arc
-transition               from 20% to 80% of the output in that step
+                         that first covers the arc and in its copy at rest, and
+                         the larger of the two is taken
+transition               from 20% to 80% of the output in the same two runs, and
+                         the larger of the two is taken, whether or not its run
+                         gave the delay
 pin capacitance          charge delivered by the input over the step, divided by
                          vdd, averaged over the input's arc steps at every grid
                          point, for each edge. ``capacitance`` is the mean of
                          the two edges
-internal energy          charge from VPWR and VPB over the step times vdd, less
+internal energy          charge from VPWR and VPB over the walk's step times vdd, less
                          the load's C vdd\ :sup:`2` when the output rises, less
                          the leakage of the state before the input's midpoint
                          and of the state after it
@@ -134,12 +160,14 @@ Each output's ``function`` is the cell's function, with every group in
 parentheses, since Liberty binds ``^`` tighter than ``&``. It is checked
 against the truth table before it is written.
 
-For every input and output, the default timing group holds the slowest side
-state at each grid point, with the transition and the energy of that same
-state. Where an input has more than one side state, a timing group with
-``when`` and ``sdf_cond`` follows for each of them, and ``internal_power`` is
-given the same way. ``timing_sense`` follows the edges of the truth table's
-arcs. Each input state has a ``leakage_power`` with its ``when``, and
+For every input and output, the default timing group holds the slowest delay
+of any side state at each grid point, with the energy of that state, and the
+slowest transition of any side state at that point, which can come from
+another state. Sign-off compares a default group with the slowest of its side
+states for delays and slews alike. Where an input has more than one side
+state, a timing group with ``when`` and ``sdf_cond`` follows for each of them,
+and ``internal_power`` is given the same way. ``timing_sense`` follows the
+edges of the truth table's arcs. Each input state has a ``leakage_power`` with its ``when``, and
 ``cell_leakage_power`` is their mean.
 
 Verilog models
@@ -187,58 +215,103 @@ snarl__maj3i_1    16     0 1 3 1 5 1 3 2 3 2 6 2 6 4 5 4 6
 Sessions and run time
 ---------------------
 
-The figures below come from one run of ``tclsh char/characterise.tcl
---drawn`` on an 8-core machine, on the tree of commit 6b9aba7 with the
-characteriser added. About 8 s of each session is spent reading the kit's
-models.
+The figures below come from one run of ``tclsh char/characterise.tcl -j 2
+--drawn``, held to 2 cores with ``taskset -c 2,3``, on the tree of commit
+5d49467. Each session reads the kit's models twice, once for the walk and once
+for the copies at rest.
 
 ================  ==============  ==============
 cell              tt_025C_1v80    ss_100C_1v60
 ================  ==============  ==============
-snarl__maj3i_1    22.5 s          23.0 s
-snarl__a21oi_1    13.7 s          14.3 s
-snarl__o21ai_1    15.0 s          16.2 s
-snarl__inv_1      9.5 s           9.0 s
+snarl__maj3i_1    50.4 s          48.9 s
+snarl__a21oi_1    35.4 s          40.1 s
+snarl__o21ai_1    42.7 s          36.2 s
+snarl__inv_1      25.0 s          24.1 s
 ================  ==============  ==============
 
-The 8 sessions took 24.1 s of wall time with all of them running at once. The
-same command with ``-j 2``, as on a 2-core machine, took 65.2 s, well within
-the budget of 10 minutes. The ``make -j8 views`` run that built the committed
-``lib/`` and ``verilog/`` printed 8 sessions in 21.1 s.
+The 8 sessions took 152.7 s of wall time, within the budget of 10 minutes on
+2 cores. The same command on the tree of commit 6b9aba7, before the copies at
+rest were added, took 65.2 s.
 
 Agreement with sign-off
 -----------------------
 
-Sign-off simulates the Liberty again in its own ngspice runs. In the run of
-its logic, liberty and arcs checks made while the characteriser was built (on
-the tree of commit 6b9aba7, before the A1 pin of ``snarl__a21oi_1`` was widened),
-with the models of ``build/verilog``, all passed (18, 58 and 627 items). The
-CI run of commit f6cad4a on a clean clone passed them with 18, 58 and 621
-items. Pin capacitance and
-leakage agreed with sign-off's figures within 1%, and energy within 4.2%. The
-largest difference at the grid points that sign-off checks first was 4.3%,
-for A to Y of ``snarl__maj3i_1`` with B high and CIN low at tt_025C_1v80.
+Sign-off simulates the Liberty again in its own ngspice runs, each a single
+transition from the operating point, and passes a delay or slew point within
+5% or 2 ps. The characteriser holds itself to a tighter target, which bounds
+only optimistic points. No delay or slew point may lie below sign-off's ngspice
+figure by more than the larger of 1% of that figure and 1 ps. Where sign-off gives a
+range, as it does over the side states of a default group, the table is
+compared with the slowest.
 
-Note that the figures of an arc are those of the walk's history. A cell with
-a stack holds charge on its inner nodes, and the walk reaches some arcs with
-an inner node at another voltage than a cell that has rested in the same
-state. In that run, 11 of the points that sign-off checks at sharp bends of a
-table differ from its single transitions by more than 5% and 2 ps, all of
-them in conditional groups of ``snarl__maj3i_1`` and ``snarl__o21ai_1`` at
-0.5 fF or 1.6 fF. The largest is the delay of A to Y of ``snarl__maj3i_1``
-with B low and CIN high at ss_100C_1v60, slew 1.5 ns and load 0.5 fF, where
-the table gives 256.1 ps and sign-off's transition from rest gives 274.3 ps.
-In the walk, B has just fallen with A low, which leaves the node between the A
-and B pull-downs at ground. Sign-off passed these points, although its printed
-figures lie beyond its bar.
+After a sign-off run, you check the target with::
+
+    tclsh char/agreement.tcl build/signoff/snarl/report.json
+
+``make test`` runs it after ``signoff run`` and fails when it fails, and
+``make agreement`` runs it alone. It reads the items of the arcs check in
+``report.json`` and prints, for every cell and corner, the worst optimistic
+and the worst pessimistic point with its table, ngspice figure and difference
+in ps and %. Worst means the largest difference in units of the point's
+allowance, the larger of 1% and 1 ps. It then counts the points in bands of
+the difference, lists every point that misses, and exits with 1 when any
+does. A missing report, a file that is not JSON, a report with no arcs check,
+an arcs check with no delay or slew item, and a delay or slew item whose text
+it cannot read fail in the same way.
+
+The table below compares two runs of ``signoff run signoff/snarl.toml``, each
+held to 2 cores: one on the tree of commit 61d18b8, whose tables were measured
+along the walk alone, and one on the tree of commit 3d9e948, with the copies
+at rest. Each column was printed by ``tclsh char/agreement.tcl`` on the run's
+``report.json``.
+
+=======================  ===========================  ===========================
+table - ngspice          commit 61d18b8               commit 3d9e948
+=======================  ===========================  ===========================
+delay and slew points    566                          572
+below -5%                30                           0
+-5% to -1%               93                           0
+-1% to 0                 217                          174
+0 to 1%                  187                          328
+1% to 5%                 32                           59
+5% and above             7                            11
+points that miss         121                          0
+worst optimistic         -31.6 ps (-19.57%)           -0.6 ps (-0.56%)
+worst pessimistic        +14.7 ps (+8.56%)            +14.7 ps (+8.56%)
+=======================  ===========================  ===========================
+
+In the run of commit 61d18b8, 7 delay points missed by more than 5%, all in
+``snarl__maj3i_1``, the largest the delay of A to Y with B low and CIN high at
+ss_100C_1v60, slew 1.5 ns and load 0.5 fF (256.1 ps in the table, 274.3 ps in
+ngspice). The walk reaches that arc just after B has fallen with A low, which
+leaves the node between the A and B pull-downs at ground. Of the 55 slew
+points that missed, 30 were in default groups, which then took the transition
+of the side state with the slowest delay. In the run of commit 3d9e948, the worst optimistic
+point is the slew of B1 to Y of ``snarl__o21ai_1`` with A1 and A2 high at
+tt_025C_1v80, slew 0.43 ns and load 0.5 fF (106.1 ps against 106.7 ps). The
+worst pessimistic point, in both runs, is the slew of A to Y of
+``snarl__maj3i_1`` with B low and CIN high at ss_100C_1v60, slew 1.5 ns and
+load 0.5 fF (186.4 ps against 171.7 ps).
+
+In that run, the logic, liberty and arcs checks passed with 18, 58 and 627
+items. Energy agreed with sign-off within 4.2% and pin capacitance within 2.2%
+of the largest figure in sign-off's range.
+
+For some points, sign-off also runs the arc after a step from each
+neighbouring vector, about 2 ns before the measured edge, and gives the range
+over those histories. The copies at rest do not cover such a history. In the
+run of commit 3d9e948 no conditional group was given such a range, so that run
+does not show how far such a history can lie from the copies at rest.
 
 Tests
 -----
 
 ``tests/char.test`` covers the corner reader, stale and missing netlists,
-ngspice errors, failed measures, unreadable output, the choice of the slowest
-side state in both orders, and the Verilog delays, each of which must equal
-the Liberty entry at the grid point that its model names. It also holds hand
+ngspice errors, failed measures, unreadable output, the copies at rest (one
+for each measured step, held at its from-vector, switching once), the choice
+of the slower of the walk and the copy at rest in both orders, the choice of
+the slowest side state in both orders, and the Verilog delays, each of which
+must equal the Liberty entry at the grid point that its model names. It also holds hand
 calculations for the figures that sign-off does not simulate again. Most of
 them use a switch inverter in ``tests/cases/char_switch_inv.spice``, whose
 figures follow from its elements alone, and one uses ``snarl__a21oi_1`` at
@@ -260,6 +333,29 @@ snarl__a21oi_1, capacitance of B1  Cox L W of its two gates plus its wire       
 
 Cox comes from the kit's toxe of 4.148 nm. For B1 the hand value is 2.04 fF
 and the library gives 2.04 fF at tt_025C_1v80.
+
+``tests/agreement.test`` runs the reader on the reports in ``tests/cases/``.
+
+==================================  =============================================
+case                                expected
+==================================  =============================================
+``agreement_clean.json``            passes, names the worst points, passes over
+                                    items of other kinds
+``agreement_order.json``            the same worst points and bands with the
+                                    items in either order
+``agreement_past_share.json``       fails, 2.1 ps below 200 ps
+``agreement_past_floor.json``       fails, 1.1 ps below 50 ps
+``agreement_inside.json``           passes, 1.9 ps below 200 ps and 0.9 ps below
+                                    50 ps
+``agreement_range.json``            fails, a default group 1.5 ps below the
+                                    slowest end of its range
+``agreement_no_arcs.json``          fails, no arcs check
+``agreement_garbled.json``          fails, a delay given in ns
+``agreement_no_points.json``        fails, no delay or slew item
+``agreement_truncated.json``        fails, not JSON
+==================================  =============================================
+
+A report that does not exist and a command without a report fail too.
 
 Faults
 ------

@@ -68,8 +68,10 @@ freshly generated ones.
 ## Testing
 
 `make test` runs the tcltest suites in `tests/`, whose last line reads
-`N passed, N failed`, then `signoff run signoff/snarl.toml`, then prints the
-open items of `signoff/pending`. CI runs `.ci/run`, which installs the Debian
+`N passed, N failed`, then `signoff run signoff/snarl.toml`, then
+`tclsh char/agreement.tcl build/signoff/snarl/report.json`, which fails when a
+Liberty delay or slew lies below sign-off's ngspice figure by more than 1% and
+1 ps, and then prints the open items of `signoff/pending`. CI runs `.ci/run`, which installs the Debian
 packages it needs and runs `make test`.
 
 | run of `.ci/run` on a clean clone | wall time | verdict |
