@@ -386,11 +386,11 @@ proc snarl::char::deck {plan corner args} {
 # File of the second circuit, in the run folder
 proc snarl::char::restFile {} { return rest.sp }
 
-# Second circuit of the session of PLAN at CORNER: one copy of the cell for
-# each measured step, held at the step's from-vector from time zero, so
-# that the operating point settles its inner nodes as a single transition
-# from rest does. Each copy switches its input once, all at the same time.
-# Options as for deck.
+# Second circuit of the session of PLAN at CORNER, with a copy of the cell
+# for each measured step. Options as for deck. Each copy is held at its
+# from-vector from time zero, so that the operating point sets its inner
+# nodes as in a cell at rest, where the walk leaves them as earlier steps
+# did.
 proc snarl::char::restDeck {plan corner args} {
     variable slews
     variable loads
