@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access test unit signoff pending clean
+.PHONY: all schematics netlists layouts extract characterise views access test unit signoff agreement pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -74,12 +74,14 @@ views: layouts characterise
 access: $(LEFS) lef/snarl_site.lef
 	tclsh block/access_run.tcl --jobs 2
 
-# Unit tests, pin access and sign-off, each run whatever the others give
+# Unit tests, pin access, sign-off and the tables against sign-off's
+# ngspice, each run whatever the others give
 test: netlists layouts characterise
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory access || status=1; \
 	signoff run signoff/snarl.toml || status=1; \
+	tclsh char/agreement.tcl build/signoff/snarl/report.json || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -88,6 +90,10 @@ unit: netlists layouts characterise
 
 signoff: netlists layouts characterise
 	signoff run signoff/snarl.toml
+
+# Tables against the last sign-off run
+agreement:
+	tclsh char/agreement.tcl build/signoff/snarl/report.json
 
 pending:
 	@echo "Open items (signoff/pending):"

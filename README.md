@@ -57,7 +57,7 @@ On a fresh machine, run:
 ```
 make          # netlists, layouts, LEF, extraction, Liberty and Verilog in build/
 make access   # pin-access test of every row cell, in build/access/
-make test     # unit tests, pin-access test, then signoff run signoff/snarl.toml
+make test     # unit tests, pin access, signoff run signoff/snarl.toml, agreement
 ```
 
 `make access` routes a tiny block of each drawn row cell in each row
@@ -79,9 +79,13 @@ freshly generated ones.
 `make test` runs the tcltest suites in `tests/`, whose last line reads
 `N passed, N failed`, then the pin-access test, which closes with a count of
 the cells and orientations that passed and failed, then
-`signoff run signoff/snarl.toml`, then prints the open items of
-`signoff/pending`. It fails when any of the three fails. CI runs `.ci/run`,
-which installs the Debian packages it needs and runs `make test`.
+`signoff run signoff/snarl.toml`, then
+`tclsh char/agreement.tcl build/signoff/snarl/report.json`, which fails when a
+Liberty delay or slew lies below sign-off's ngspice figure by more than 1% and
+1 ps, and then prints the open items of `signoff/pending`. It fails when the
+unit tests, the pin-access test, sign-off or the agreement reader fails. CI
+runs `.ci/run`, which installs the Debian packages it needs and runs
+`make test`.
 
 | run of `.ci/run` on a clean clone | wall time | verdict |
 |---|---|---|
