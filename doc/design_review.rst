@@ -5,7 +5,7 @@ This table keeps every failing case that was found in the plan or while the
 library was built, with its fix and what covers it. Cases 1 to 10 come from
 the review of the first plan, case 11 from the second review of the plan, and
 cases 12 to 20 from building the first cells, the generator and the
-characteriser, and cases 21 and 22 from a review of the central cells after
+characteriser, and cases 21 to 24 from a review of the central cells after
 they landed, with the facts of a trial place-and-route. A case that no test
 or run covers yet says so.
 
@@ -173,9 +173,16 @@ or run covers yet says so.
        same state can be slower (up to 6.6% at 11 points of maj3i_1 and
        o21ai_1 at small loads, worst 256.1 against 274.3 ps).
      - moderate: those tables are optimistic
-     - None yet. A transition from rest for each arc would change the one
-       walk per session. Listed in ``signoff/pending``.
-     - ``signoff run``: arcs printed these differences and passed them.
+     - Each session also runs a second circuit with one copy of the cell for
+       each measured step, held at the step's from-vector from time zero and
+       switching only that step's input once. Each delay and transition
+       point takes the larger of the walk and the copy at rest. Energy and
+       pin capacitance stay with the walk.
+     - Tests char-4.3, char-5.8 and char-5.9. ``char/agreement.tcl`` in
+       ``make test`` fails on a point below sign-off's ngspice by more than
+       1% and 1 ps. Before the change, 121 of 566 points did (signoff run on
+       commit 61d18b8); after it none of 572 did (signoff run on the tree of
+       commit 3d9e948).
    * - 21
      - Y's met1 bar on a21oi_1 (x 0.59 to 0.82 um) lay over the A1 pin,
        whose li1 ended at x 0.995 um, so the met1 of every via on A1 came
@@ -200,3 +207,21 @@ or run covers yet says so.
      - Every script reads the kit from PDK_ROOT and stops with a message
        naming PDK_ROOT when it is not set or holds no sky130A.
      - Tests kit-1.1 to kit-2.4 in ``tests/kit.test``.
+   * - 23
+     - The default timing group took the transition of the side state with
+       the slowest delay, while a slower transition of another side state
+       was left out (default-group slews up to 19.6% below sign-off's
+       slowest side state in the signoff run on commit 61d18b8).
+     - moderate: those slews are optimistic
+     - The default group takes the slowest transition of any side state at
+       each grid point.
+     - Tests char-5.3 and char-5.4, and ``char/agreement.tcl`` in
+       ``make test``.
+   * - 24
+     - Copies at rest placed in the walk's own circuit stopped a maj3i_1
+       transient with "Timestep too small", at a grid point that moved as
+       the deck changed, and made the session about seven times slower.
+     - serious: characterisation fails
+     - The copies at rest are a second circuit, loaded with ``source`` in
+       the same ngspice session after the walk has run over the grid.
+     - Every characterisation run, which stops on any ngspice error.
