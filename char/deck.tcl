@@ -192,6 +192,48 @@ proc snarl::char::restCopy {plan step ramp vdd load} {
     return $lines
 }
 
+# Measures of step STEP at grid POINT, from START to END in ns: delay and
+# slew of each arc of RECORD and the level of every output at the end.
+# NODES names the node of each pin, and the copies at rest mark their
+# measures with the tag rest.
+proc snarl::char::StepMeasures {point step record outputs nodes tag start end vdd} {
+    variable delayLevel
+    variable slewLow
+    variable slewHigh
+    set half [expr {$delayLevel * $vdd}]
+    set low [expr {$slewLow * $vdd}]
+    set high [expr {$slewHigh * $vdd}]
+    set start [Seconds $start]
+    set end [Seconds $end]
+    set measure [expr {$tag eq {} ? {} : [string index $tag 0]}]
+    set key [expr {$tag eq {} ? {} : "${tag}_"}]
+    set input [dict get $nodes [dict get $record input]]
+    set inputEdge [dict get $record edge]
+
+    set lines {}
+    foreach arc [dict get $record arcs] {
+        set output [dict get $arc output]
+        set outputEdge [dict get $arc output_edge]
+        set node [dict get $nodes $output]
+        set name "${output}_$step"
+        if {$outputEdge eq "rise"} {
+            lassign [list $low $high] first second
+        } else {
+            lassign [list $high $low] first second
+        }
+        lappend lines \
+            "meas tran ${measure}d_$name trig v($input) val=$half td=$start $inputEdge=1 targ v($node) val=$half td=$start $outputEdge=1" \
+            "echo \"@ $point ${key}delay $step $output \$&${measure}d_$name\"" \
+            "meas tran ${measure}s_$name trig v($node) val=$first td=$start $outputEdge=1 targ v($node) val=$second td=$start $outputEdge=1" \
+            "echo \"@ $point ${key}slew $step $output \$&${measure}s_$name\""
+    }
+    foreach output $outputs {
+        lappend lines "meas tran ${measure}v_${output}_$step find v([dict get $nodes $output]) at=$end" \
+            "echo \"@ $point ${key}level $step $output \$&${measure}v_${output}_$step\""
+    }
+    return $lines
+}
+
 # Deck that plays the walk of PLAN at CORNER over every grid point
 # Options: -netlist PATH, -models PATH ("" for none), -slews, -loads
 proc snarl::char::deck {plan corner args} {
@@ -200,7 +242,6 @@ proc snarl::char::deck {plan corner args} {
     variable options
     variable printStep
     variable largestStep
-    variable delayLevel
     variable slewLow
     variable slewHigh
     variable stepTime
@@ -264,9 +305,6 @@ proc snarl::char::deck {plan corner args} {
     # Run each transient past the last step, so that no measure falls on
     # its last time point
     set stop [Seconds [expr {[stepStart [llength $steps]] + $stepTime / 10.0}]]
-    set half [expr {$delayLevel * $vdd}]
-    set low [expr {$slewLow * $vdd}]
-    set high [expr {$slewHigh * $vdd}]
     set slewIndex 0
     foreach slew [dict get $settings -slews] {
         set ramp [expr {$slew / ($slewHigh - $slewLow)}]
@@ -293,29 +331,10 @@ proc snarl::char::deck {plan corner args} {
             # Measure delay and slew of every arc, and every output at the end of each step
             set step 0
             foreach record $steps {
-                set start [Seconds [stepStart $step]]
-                set end [Seconds [stepStart [expr {$step + 1}]]]
-                set pin [dict get $record input]
-                set inputEdge [dict get $record edge]
-                foreach arc [dict get $record arcs] {
-                    set output [dict get $arc output]
-                    set outputEdge [dict get $arc output_edge]
-                    set name "${output}_$step"
-                    if {$outputEdge eq "rise"} {
-                        lassign [list $low $high] first second
-                    } else {
-                        lassign [list $high $low] first second
-                    }
-                    lappend lines \
-                        "meas tran d_$name trig v($pin) val=$half td=$start $inputEdge=1 targ v($output) val=$half td=$start $outputEdge=1" \
-                        "echo \"@ $point delay $step $output \$&d_$name\"" \
-                        "meas tran s_$name trig v($output) val=$first td=$start $outputEdge=1 targ v($output) val=$second td=$start $outputEdge=1" \
-                        "echo \"@ $point slew $step $output \$&s_$name\""
-                }
-                foreach output $outputs {
-                    lappend lines "meas tran v_${output}_$step find v($output) at=$end" \
-                        "echo \"@ $point level $step $output \$&v_${output}_$step\""
-                }
+                set nodes [dict create]
+                foreach pin [concat $inputs $outputs] { dict set nodes $pin $pin }
+                lappend lines {*}[StepMeasures $point $step $record $outputs $nodes {} \
+                    [stepStart $step] [stepStart [expr {$step + 1}]] $vdd]
                 incr step
             }
             lappend lines "destroy all"
@@ -326,8 +345,6 @@ proc snarl::char::deck {plan corner args} {
 
     # Load the copies at rest as a second circuit and run them over the grid
     lappend lines "source [restFile]"
-    set start [Seconds [stepStart 0]]
-    set end [Seconds [stepStart 1]]
     set stop [Seconds [expr {[stepStart 1] + $stepTime / 10.0}]]
     set slewIndex 0
     foreach slew [dict get $settings -slews] {
@@ -346,28 +363,12 @@ proc snarl::char::deck {plan corner args} {
             # Measure every arc, and every output at the end of the step
             foreach step [restSteps $plan] {
                 set record [lindex $steps $step]
-                set input [restNode $step [dict get $record input]]
-                set inputEdge [dict get $record edge]
-                foreach arc [dict get $record arcs] {
-                    set output [dict get $arc output]
-                    set outputEdge [dict get $arc output_edge]
-                    set node [restNode $step $output]
-                    set name "${output}_$step"
-                    if {$outputEdge eq "rise"} {
-                        lassign [list $low $high] first second
-                    } else {
-                        lassign [list $high $low] first second
-                    }
-                    lappend lines \
-                        "meas tran rd_$name trig v($input) val=$half td=$start $inputEdge=1 targ v($node) val=$half td=$start $outputEdge=1" \
-                        "echo \"@ $point rest_delay $step $output \$&rd_$name\"" \
-                        "meas tran rs_$name trig v($node) val=$first td=$start $outputEdge=1 targ v($node) val=$second td=$start $outputEdge=1" \
-                        "echo \"@ $point rest_slew $step $output \$&rs_$name\""
+                set nodes [dict create]
+                foreach pin [concat [dict get $record input] $outputs] {
+                    dict set nodes $pin [restNode $step $pin]
                 }
-                foreach output $outputs {
-                    lappend lines "meas tran rv_${output}_$step find v([restNode $step $output]) at=$end" \
-                        "echo \"@ $point rest_level $step $output \$&rv_${output}_$step\""
-                }
+                lappend lines {*}[StepMeasures $point $step $record $outputs $nodes rest \
+                    [stepStart 0] [stepStart 1] $vdd]
             }
             lappend lines "destroy all"
             incr loadIndex
