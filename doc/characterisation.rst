@@ -259,26 +259,27 @@ does. A missing report, a file that is not JSON, a report with no arcs check,
 an arcs check with no delay or slew item, and a delay or slew item whose text
 it cannot read fail in the same way.
 
-The table below compares two runs of ``signoff run signoff/snarl.toml``, each
-held to 2 cores: one on the tree of commit 61d18b8, whose tables were measured
-along the walk alone, and one on the tree of commit 3d9e948, with the copies
-at rest. Each column was printed by ``tclsh char/agreement.tcl`` on the run's
-``report.json``.
+The table below compares three runs of ``signoff run signoff/snarl.toml``,
+each held to 2 cores: one on the tree of commit 61d18b8, whose tables were
+measured along the walk alone, one on the tree of commit 3d9e948, with the
+copies at rest, and the ``.ci/run`` of commit a8c11b9 on a clean clone, with
+the copies at rest and ``snarl__a21oi_1`` redrawn for pin access. Each column
+was printed by ``tclsh char/agreement.tcl`` on the run's ``report.json``.
 
-=======================  ===========================  ===========================
-table - ngspice          commit 61d18b8               commit 3d9e948
-=======================  ===========================  ===========================
-delay and slew points    566                          572
-below -5%                30                           0
--5% to -1%               93                           0
--1% to 0                 217                          174
-0 to 1%                  187                          328
-1% to 5%                 32                           59
-5% and above             7                            11
-points that miss         121                          0
-worst optimistic         -31.6 ps (-19.57%)           -0.6 ps (-0.56%)
-worst pessimistic        +14.7 ps (+8.56%)            +14.7 ps (+8.56%)
-=======================  ===========================  ===========================
+=======================  ===================  ===================  ===================
+table - ngspice          commit 61d18b8       commit 3d9e948       CI, commit a8c11b9
+=======================  ===================  ===================  ===================
+delay and slew points    566                  572                  572
+below -5%                30                   0                    0
+-5% to -1%               93                   0                    0
+-1% to 0                 217                  174                  182
+0 to 1%                  187                  328                  320
+1% to 5%                 32                   59                   59
+5% and above             7                    11                   11
+points that miss         121                  0                    0
+worst optimistic         -31.6 ps (-19.57%)   -0.6 ps (-0.56%)     -0.6 ps (-0.56%)
+worst pessimistic        +14.7 ps (+8.56%)    +14.7 ps (+8.56%)    +14.7 ps (+8.56%)
+=======================  ===================  ===================  ===================
 
 In the run of commit 61d18b8, 7 delay points missed by more than 5%, all in
 ``snarl__maj3i_1``, the largest the delay of A to Y with B low and CIN high at
@@ -286,10 +287,10 @@ ss_100C_1v60, slew 1.5 ns and load 0.5 fF (256.1 ps in the table, 274.3 ps in
 ngspice). The walk reaches that arc just after B has fallen with A low, which
 leaves the node between the A and B pull-downs at ground. Of the 55 slew
 points that missed, 30 were in default groups, which then took the transition
-of the side state with the slowest delay. In the run of commit 3d9e948, the worst optimistic
-point is the slew of B1 to Y of ``snarl__o21ai_1`` with A1 and A2 high at
+of the side state with the slowest delay. In the runs of commits 3d9e948 and
+a8c11b9, the worst optimistic point is the slew of B1 to Y of ``snarl__o21ai_1`` with A1 and A2 high at
 tt_025C_1v80, slew 0.43 ns and load 0.5 fF (106.1 ps against 106.7 ps). The
-worst pessimistic point, in both runs, is the slew of A to Y of
+worst pessimistic point, in all three runs, is the slew of A to Y of
 ``snarl__maj3i_1`` with B low and CIN high at ss_100C_1v60, slew 1.5 ns and
 load 0.5 fF (186.4 ps against 171.7 ps).
 

@@ -184,23 +184,25 @@ cell and orientation gets one line on the terminal and in
 ``build/access/report.txt``, and a count closes both. ``make access`` fails
 when any run fails, and ``make test`` runs it.
 
-The results below come from ``taskset -c 0,1 make access`` at commit 158e621,
-which took 16.1 s.
+The results below come from the ``.ci/run`` of commit a8c11b9 on a clean
+clone, held to 2 cores, where ``make access`` took 9.8 s.
 
 ==============  =======  =======  =======  =======  ============================
 cell            N        FS       FN       S        note
 ==============  =======  =======  =======  =======  ============================
 snarl__tap_1    no pin   no pin   no pin   no pin   no signal pin
 snarl__inv_1    pass     pass     pass     pass
-snarl__a21oi_1  fail     fail     fail     fail     no access point for A1
+snarl__a21oi_1  pass     pass     pass     pass     A1 reached at x = 1.15 um
 snarl__maj3i_1  pass     pass     pass     pass     A is reached on its met1 bar
 snarl__o21ai_1  pass     pass     pass     pass
 ==============  =======  =======  =======  =======  ============================
 
-In ``snarl__a21oi_1`` the met1 of Y covers the grid point of A1, and an mcon on
-A1 would need met1 beyond A1's li1. The router stops at the first pin that it
-cannot reach, so the line names A1 alone. In ``snarl__maj3i_1`` the router
-lands a via on the met1 bar of A in every orientation, never on A's li1 pads.
+Before ``snarl__a21oi_1`` was redrawn, the same test at commit 158e621 failed
+it in every orientation with no access point for A1, because the met1 of Y
+covered the grid point of A1. The router stops at the first pin that it
+cannot reach, so such a line names one pin only. In ``snarl__maj3i_1`` the
+router lands a via on the met1 bar of A in every orientation, never on A's li1
+pads.
 
 The fault ``access_pin_covered`` draws metal1 over the whole li1 pad of A in a
 copy of ``snarl__inv_1``, and the test must then fail on that cell with "no

@@ -91,7 +91,11 @@ runs `.ci/run`, which installs the Debian packages it needs and runs
 |---|---|---|
 | commit 7b8c6a3, held to 2 cores with `taskset -c 0,1` | 243 s | SIGNOFF OPEN |
 | commit f6cad4a, 8 cores | 177 s | SIGNOFF OPEN |
+| commit a8c11b9, held to 2 cores with `taskset -c 0,1` | 604 s | SIGNOFF OPEN |
 
-Both runs left open only the routed block and the area goal of
-`snarl__a21oi_1`, which `signoff/pending` explains. The cell areas above are
-those that sign-off measured in the run of commit f6cad4a.
+Every run left open only the routed block and the area goal of
+`snarl__a21oi_1`, which `signoff/pending` explains. The run of commit a8c11b9
+is the first with the pin-access test and with every arc also measured from
+rest, which more than doubles the characterisation time, and its faults check
+took 361 s of the 604. The cell areas above are those that sign-off measured
+in that run.
