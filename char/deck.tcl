@@ -234,12 +234,24 @@ proc snarl::char::StepMeasures {point step record outputs nodes tag start end vd
     return $lines
 }
 
+# Title, models, netlist, temperature and options of a deck
+proc snarl::char::Head {title corner settings} {
+    variable options
+    set lines [list "* $title, written by snarl::char"]
+    if {[dict get $settings -models] ne {}} {
+        lappend lines ".lib \"[dict get $settings -models]\" [dict get $corner process]"
+    }
+    lappend lines ".include \"[dict get $settings -netlist]\"" \
+        ".temp [dict get $corner temp]" \
+        ".options [join $options]" {}
+    return $lines
+}
+
 # Deck that plays the walk of PLAN at CORNER over every grid point
 # Options: -netlist PATH, -models PATH ("" for none), -slews, -loads
 proc snarl::char::deck {plan corner args} {
     variable slews
     variable loads
-    variable options
     variable printStep
     variable largestStep
     variable slewLow
@@ -247,7 +259,6 @@ proc snarl::char::deck {plan corner args} {
     variable stepTime
     set cell [dict get $plan cell]
     set settings [dict merge [dict create -netlist {} -models [models] -slews $slews -loads $loads] $args]
-    set netlist [dict get $settings -netlist]
     set inputs [dict get $plan inputs]
     set outputs [dict get $plan outputs]
     set steps [dict get $plan steps]
@@ -255,13 +266,7 @@ proc snarl::char::deck {plan corner args} {
     set count [llength $inputs]
 
     # Write the title and load the models
-    set lines [list "* $cell at [dict get $corner name], written by snarl::char"]
-    if {[dict get $settings -models] ne {}} {
-        lappend lines ".lib \"[dict get $settings -models]\" [dict get $corner process]"
-    }
-    lappend lines ".include \"$netlist\"" \
-        ".temp [dict get $corner temp]" \
-        ".options [join $options]" {}
+    set lines [Head "$cell at [dict get $corner name]" $corner $settings]
 
     # Drive the supplies and inputs, and load every output
     lappend lines "VVPWR VPWR 0 $vdd" "VVPB VPB 0 $vdd" "VVGND VGND 0 0" "VVNB VNB 0 0"
@@ -390,7 +395,6 @@ proc snarl::char::restFile {} { return rest.sp }
 proc snarl::char::restDeck {plan corner args} {
     variable slews
     variable loads
-    variable options
     variable slewHigh
     variable slewLow
     set cell [dict get $plan cell]
@@ -398,13 +402,7 @@ proc snarl::char::restDeck {plan corner args} {
     set vdd [dict get $corner vdd]
 
     # Write the title and load the models
-    set lines [list "* $cell at [dict get $corner name] from rest, written by snarl::char"]
-    if {[dict get $settings -models] ne {}} {
-        lappend lines ".lib \"[dict get $settings -models]\" [dict get $corner process]"
-    }
-    lappend lines ".include \"[dict get $settings -netlist]\"" \
-        ".temp [dict get $corner temp]" \
-        ".options [join $options]" {}
+    set lines [Head "$cell at [dict get $corner name] from rest" $corner $settings]
 
     # Hold the supplies and the side inputs, and add every copy
     lappend lines "Vrest_VPWR rest_VPWR 0 $vdd" "VVGND VGND 0 0" "VVNB VNB 0 0" \
