@@ -229,11 +229,10 @@ proc snarl::char::figures {plan corner values args} {
                 # walk and the copy at rest, and the energy of the walk
                 foreach arc $measured {
                     set output [dict get $arc output]
-                    lassign [Slower $values $point $step $output] delay transition rest
+                    lassign [Slower $values $point $step $output] delay transition
                     dict set tables $output delay $point $delay
                     dict set tables $output transition $point $transition
                     dict set tables $output energy $point [expr {$energy * 1e-3}]
-                    dict set tables $output rest $point $rest
                 }
             }
         }
@@ -242,8 +241,7 @@ proc snarl::char::figures {plan corner values args} {
             lappend arcs [dict merge $arc [dict create \
                 delay [Grid [dict get $tables $output delay] $slewList $loadList] \
                 transition [Grid [dict get $tables $output transition] $slewList $loadList] \
-                energy [Grid [dict get $tables $output energy] $slewList $loadList] \
-                rest [Grid [dict get $tables $output rest] $slewList $loadList]]]
+                energy [Grid [dict get $tables $output energy] $slewList $loadList]]]
         }
         incr step
     }
@@ -266,15 +264,13 @@ proc snarl::char::figures {plan corner values args} {
 }
 
 # Delay and transition in ns of the arc to OUTPUT in STEP at POINT, each
-# the slower of the walk and the copy at rest, and 1 where the delay is
-# that of the copy at rest
+# the slower of the walk and the copy at rest
 proc snarl::char::Slower {values point step output} {
     set walkDelay [dict get $values [list {*}$point delay $step $output]]
     set restDelay [dict get $values [list {*}$point rest_delay $step $output]]
     set walkSlew [dict get $values [list {*}$point slew $step $output]]
     set restSlew [dict get $values [list {*}$point rest_slew $step $output]]
-    set rest [expr {$restDelay > $walkDelay}]
-    return [list [expr {max($walkDelay, $restDelay) * 1e9}] [expr {max($walkSlew, $restSlew) * 1e9}] $rest]
+    return [list [expr {max($walkDelay, $restDelay) * 1e9}] [expr {max($walkSlew, $restSlew) * 1e9}]]
 }
 
 # Rows of one table, a row for each slew and a column for each load

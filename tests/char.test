@@ -361,11 +361,11 @@ proc slower_of {walkDelay restDelay walkSlew restSlew} {
 
 test char-5.8 {a copy at rest with the slower delay gives the delay, and the walk the slower slew} -body {
     slower_of 2.5e-10 2.7e-10 1.3e-10 1.2e-10
-} -result {0.27 0.13 1}
+} -result {0.27 0.13}
 
 test char-5.9 {the walk with the slower delay gives the delay, and the copy at rest the slower slew} -body {
     slower_of 2.7e-10 2.5e-10 1.2e-10 1.3e-10
-} -result {0.27 0.13 0}
+} -result {0.27 0.13}
 
 test char-5.5 {timing sense follows the edges} -body {
     list [snarl::char::sense {{rise fall} {fall rise}}] [snarl::char::sense {{rise rise} {fall fall}}] \
