@@ -12,19 +12,102 @@ unset part
 
 package provide snarlgen 0.1
 
-# Write TEXT to PATH through a temporary file in the same folder, so that a
-# failed write leaves no partial file
+# Write TEXT to PATH, all or nothing, as write_files does
 proc snarl::gen::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary "$path.tmp[pid]"
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf -encoding utf-8
-    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
-        catch {close $channel}
-        file delete -force $temporary
-        error $message
+    write_files [list $path $text]
+}
+
+# Write every {path text} pair of FILES or none. Every folder is checked and
+# every text is staged in a temporary file beside its path before the first
+# path is replaced; a failure after that puts back each file already
+# replaced, so the folders are left as they were.
+proc snarl::gen::write_files {files} {
+    if {[llength $files] % 2} {
+        error "write_files: the list of paths and texts is odd"
     }
-    file rename -force $temporary $path
+    set paths [dict keys $files]
+    if {[llength $paths] != [llength $files] / 2} {
+        error "write_files: a path is given twice"
+    }
+
+    # Check every path and its folder before writing
+    set made {}
+    foreach path $paths {
+        if {[file isdirectory $path]} {
+            error "cannot write $path: it is a folder"
+        }
+        set folder [file dirname $path]
+        set missing {}
+        while {![file exists $folder]} {
+            set missing [linsert $missing 0 $folder]
+            set folder [file dirname $folder]
+        }
+        if {![file isdirectory $folder]} {
+            error "cannot write $path: $folder is not a folder"
+        }
+        foreach folder $missing {
+            if {$folder in $made} { continue }
+            if {[catch {file mkdir $folder} message]} {
+                RemoveFolders $made
+                error "cannot write $path: $message"
+            }
+            lappend made $folder
+        }
+    }
+
+    # Stage every text
+    set staged {}
+    foreach {path text} $files {
+        set temporary "$path.tmp[pid]"
+        if {[catch {
+            set channel [open $temporary w]
+            lappend staged $temporary
+            fconfigure $channel -translation lf -encoding utf-8
+            puts -nonewline $channel $text
+            close $channel
+        } message]} {
+            catch {close $channel}
+            foreach file $staged { catch {file delete -force $file} }
+            RemoveFolders $made
+            error "cannot write $path: $message"
+        }
+    }
+
+    # Replace each path, keeping the old file until every rename is done
+    set done {}
+    foreach path $paths temporary $staged {
+        set backup "$path.old[pid]"
+        if {[catch {
+            set had [file exists $path]
+            if {$had} { file rename -force $path $backup }
+            lappend done [list $path $had $backup]
+            file rename -force $temporary $path
+        } message]} {
+            foreach entry [lreverse $done] {
+                lassign $entry donePath had doneBackup
+                if {$had} {
+                    catch {file rename -force $doneBackup $donePath}
+                } else {
+                    catch {file delete -force $donePath}
+                }
+            }
+            foreach file $staged { catch {file delete -force $file} }
+            RemoveFolders $made
+            error "cannot write $path: $message"
+        }
+    }
+    foreach entry $done {
+        lassign $entry path had backup
+        if {$had} { catch {file delete -force $backup} }
+    }
+    return $paths
+}
+
+# Remove the folders of FOLDERS that write_files made, deepest first
+proc snarl::gen::RemoveFolders {folders} {
+    foreach folder [lreverse $folders] {
+        catch {file delete $folder}
+    }
 }
 
 # Folder of the kit, read from PDK_ROOT
