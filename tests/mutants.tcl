@@ -145,8 +145,12 @@ foreach path $patches {
     if {[catch {read_patch $path} mutant]} { fail $mutant }
     lappend mutants [concat $mutant [list $path]]
 }
+set known [lmap mutant $mutants {lindex $mutant 0}]
+foreach path [glob -nocomplain -directory [file join $root tests mutants] *.patch] {
+    lappend known [file rootname [file tail $path]]
+}
 foreach name $listed {
-    if {$name ni [lmap mutant $mutants {lindex $mutant 0}]} {
+    if {$name ni $known} {
         fail "signoff/pending lists mutant:$name, which has no patch"
     }
 }

@@ -1,0 +1,13 @@
+# Toy suite for the mutant runner's tests
+
+package require tcltest
+namespace import tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] src numbers.tcl]
+
+test toy-1 {add sums two numbers} -body {
+    add 2 3
+} -result 5
+
+cleanupTests
