@@ -132,13 +132,16 @@ proc snarl::gen::NextDart {switches rotation dart} {
 }
 
 # Trace the faces of an embedded network. Returns the list of faces, each
-# the list of its darts in walking order, and a dict of dart to face.
+# the list of its darts in walking order, and a dict of dart to face. A face
+# holds each dart at most once, so a walk longer than every dart never
+# closes and is stopped.
 proc snarl::gen::faces {network} {
     set switches [dict get $network switches]
     set rotation [dict get $network rotation]
     set walks {}
     set faceOf [dict create]
     set count [llength $switches]
+    set darts [expr {2 * $count}]
     for {set index 0} {$index < $count} {incr index} {
         foreach side {0 1} {
             set start [list $index $side]
@@ -146,6 +149,10 @@ proc snarl::gen::faces {network} {
             set walk {}
             set dart $start
             while {1} {
+                if {[llength $walk] >= $darts} {
+                    error "the face walk from switch [SwitchName $network $index] has not\
+                        closed after $darts steps, one for each dart"
+                }
                 dict set faceOf $dart [llength $walks]
                 lappend walk $dart
                 set dart [NextDart $switches $rotation $dart]
@@ -168,10 +175,16 @@ proc snarl::gen::Close {network} {
     set low [dict get $network low]
 
     set around [dict get $rotation $high]
+    set darts [expr {2 * [llength $switches]}]
     for {set corner 0} {$corner < [llength $around]} {incr corner} {
         set start [Dart $switches [lindex $around $corner] $high]
         set dart $start
+        set steps 0
         while {[Tail $switches $dart] ne $low} {
+            if {[incr steps] > $darts} {
+                error "the face walk from $high has not closed after $darts steps,\
+                    one for each dart"
+            }
             set dart [NextDart $switches $rotation $dart]
             if {$dart eq $start} { break }
         }

@@ -120,7 +120,15 @@ proc snarl::gen::factor {tree} {
 # d(e + bc) + a(ce + b), the form that the SwitchCraft thesis gives as its
 # equation 3 (section 2.2.2). A literal found in one cube only is left alone,
 # so no step adds a literal.
-proc snarl::gen::Factor {cubes} {
+# The literals and cubes together shrink at every level, so DEPTH, their
+# count at the top, bounds the depth.
+proc snarl::gen::Factor {cubes {depth {}}} {
+    if {$depth eq {}} {
+        set depth [expr {[llength $cubes] + [llength [concat {*}$cubes]]}]
+    }
+    if {$depth < 1} {
+        error "factoring has not ended at its depth limit, the count of literals and cubes"
+    }
     if {[llength $cubes] == 1} {
         return [CubeTree [lindex $cubes 0]]
     }
@@ -155,11 +163,12 @@ proc snarl::gen::Factor {cubes} {
             lappend quotient [lreplace $cube $at $at]
         }
     }
-    set term [Join and [list [CubeTree [list $best]] [Factor $quotient]]]
+    incr depth -1
+    set term [Join and [list [CubeTree [list $best]] [Factor $quotient $depth]]]
     if {![llength $remainder]} {
         return $term
     }
-    return [Join or [list $term [Factor $remainder]]]
+    return [Join or [list $term [Factor $remainder $depth]]]
 }
 
 proc snarl::gen::CubeTree {cube} {

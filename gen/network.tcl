@@ -2,6 +2,7 @@
 
 namespace eval snarl::gen {
     variable pathLimit 100000
+    variable stepLimit 1000000
 }
 
 # Map a tree to a series-parallel network between the nets HIGH and LOW.
@@ -100,12 +101,17 @@ proc snarl::gen::Adjacency {network} {
 }
 
 # Distance from START and the smallest literal sequence along a shortest
-# path, without passing through BLOCKED
+# path, without passing through BLOCKED. Each round reaches the nodes one
+# switch further, so a round for each node is always enough.
 proc snarl::gen::Reach {adjacency start blocked} {
     set reach [dict create $start [list 0 {}]]
     set frontier [list $start]
     set distance 0
+    set most [dict size $adjacency]
     while {[llength $frontier]} {
+        if {$distance >= $most} {
+            error "the search from $start has not ended after $most rounds, one for each node"
+        }
         set next {}
         foreach node $frontier {
             if {$node eq $blocked} { continue }
@@ -177,9 +183,16 @@ proc snarl::gen::canonicalize {network prefix} {
     }
     set internal [lmap entry $entries {lindex $entry 0}]
 
-    # Split classes by neighbourhood
+    # Split classes by neighbourhood. Every round but the last adds a class,
+    # so there is at most a round for each internal node and one more.
     set classes [llength [lsort -unique [lmap node $internal {dict get $class $node}]]]
+    set most [expr {[llength $internal] + 1}]
+    set rounds 0
     while {1} {
+        if {[incr rounds] > $most} {
+            error "the node classes have not settled after $most rounds,\
+                one for each internal node and one more"
+        }
         set signatures [dict create]
         foreach node $internal {
             set around [lsort [lmap triple [dict get $adjacency $node] {
@@ -280,7 +293,9 @@ proc snarl::gen::CompareSwitches {first second} {
 # conducting paths between the terminals. With MASKS, a dict of literal to
 # truth-table mask from masks, the OR over the paths of their literal
 # products is returned as conducts. Enumeration stops with an error on path
-# pathLimit + 1, so a network with more paths is never taken as proved.
+# pathLimit + 1 or on step stepLimit + 1, counting every node that a partial
+# path reaches, so a network with more paths or dead ends is never taken as
+# proved.
 proc snarl::gen::analyse {network {masks {}}} {
     set adjacency [Adjacency $network]
     set high [dict get $network high]
@@ -297,7 +312,7 @@ proc snarl::gen::analyse {network {masks {}}} {
         }
     }
 
-    set search [dict create paths 0 longest 0 conducts 0]
+    set search [dict create paths 0 longest 0 conducts 0 steps 0]
     Walk adjacency search conduct $high $low [dict create $high 1] 0 $full
     set result [dict create switches [llength [dict get $network switches]] \
         stack [dict get $search longest] paths [dict get $search paths]]
@@ -310,6 +325,11 @@ proc snarl::gen::analyse {network {masks {}}} {
 proc snarl::gen::Walk {adjacencyName searchName conductName node low visited length mask} {
     upvar 1 $adjacencyName adjacency $searchName search $conductName conduct
     variable pathLimit
+    variable stepLimit
+    dict incr search steps
+    if {[dict get $search steps] > $stepLimit} {
+        error "path enumeration stopped at its limit of $stepLimit steps"
+    }
     if {$node eq $low} {
         dict incr search paths
         if {[dict get $search paths] > $pathLimit} {

@@ -17,11 +17,17 @@ proc snarl::gen::masks {variables} {
     set masks [dict create {} [expr {(1 << $size) - 1}]]
     set bit 0
     foreach name $variables {
-        # Repeat a block of 2^bit zeros then 2^bit ones over every vector
+        # Repeat a block of 2^bit zeros then 2^bit ones over every vector.
+        # The width doubles each round, so count rounds are always enough.
         set half [expr {1 << $bit}]
         set pattern [expr {((1 << $half) - 1) << $half}]
         set width [expr {2 * $half}]
+        set rounds 0
         while {$width < $size} {
+            if {[incr rounds] > $count} {
+                error "the truth-table mask of $name does not cover $size vectors\
+                    after $count rounds"
+            }
             set pattern [expr {$pattern | ($pattern << $width)}]
             set width [expr {2 * $width}]
         }
@@ -77,6 +83,16 @@ proc snarl::gen::selfdual {tree} {
     return [expr {[truth $tree $inverted] == ($full ^ [truth $tree $masks])}]
 }
 
+# Value of TREE where it is the same for every input vector, or {} where
+# it depends on its inputs
+proc snarl::gen::constant {tree} {
+    set masks [masks [variables $tree]]
+    set value [truth $tree $masks]
+    if {$value == 0} { return 0 }
+    if {$value == [dict get $masks {}]} { return 1 }
+    return {}
+}
+
 # Variables of the literals of NETWORK
 proc snarl::gen::network_variables {network} {
     set names {}
@@ -98,11 +114,13 @@ proc snarl::gen::Vector {variables vector} {
     return [join $words " "]
 }
 
-# First vector set in MASK
-proc snarl::gen::FirstVector {mask} {
-    set vector 0
-    while {!(($mask >> $vector) & 1)} { incr vector }
-    return $vector
+# First vector set in MASK, one of the 2^COUNT vectors of COUNT variables
+proc snarl::gen::FirstVector {mask count} {
+    set size [expr {1 << $count}]
+    for {set vector 0} {$vector < $size} {incr vector} {
+        if {($mask >> $vector) & 1} { return $vector }
+    }
+    error "no vector of $count variables is set in the mask $mask"
 }
 
 # Prove NETWORK against TREE, the pull-down function of its stage: an NMOS
@@ -127,10 +145,10 @@ proc snarl::gen::prove {network tree} {
     set extra [expr {$conducts & ~$want}]
     set missing [expr {$want & ~$conducts}]
     if {$extra} {
-        error "conducts for [Vector $variables [FirstVector $extra]], where it must be off"
+        error "conducts for [Vector $variables [FirstVector $extra [llength $variables]]], where it must be off"
     }
     if {$missing} {
-        error "is off for [Vector $variables [FirstVector $missing]], where it must conduct"
+        error "is off for [Vector $variables [FirstVector $missing [llength $variables]]], where it must conduct"
     }
     dict set result variables $variables
     return $result
@@ -152,10 +170,10 @@ proc snarl::gen::complementary {down up} {
     set both [expr {$pulldown & $pullup}]
     set neither [expr {$full & ~($pulldown | $pullup)}]
     if {$both} {
-        error "both planes conduct for [Vector $variables [FirstVector $both]]"
+        error "both planes conduct for [Vector $variables [FirstVector $both [llength $variables]]]"
     }
     if {$neither} {
-        error "neither plane conducts for [Vector $variables [FirstVector $neither]]"
+        error "neither plane conducts for [Vector $variables [FirstVector $neither [llength $variables]]]"
     }
     return 1
 }
@@ -194,7 +212,7 @@ proc snarl::gen::prove_tie {up down} {
         set analysis [analyse $network $masks]
         set output [expr {$plane eq "up" ? $high : $low}]
         if {!([dict get $analysis conducts] & $held)} {
-            error "$output does not conduct to $rail for [Vector $variables [FirstVector $held]],\
+            error "$output does not conduct to $rail for [Vector $variables [FirstVector $held [llength $variables]]],\
                 the state that the cell holds"
         }
         dict set analysis variables $variables
