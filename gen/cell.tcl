@@ -7,15 +7,31 @@ namespace eval snarl::gen {
     variable defaultCells [file join $root cells snarl.tcl]
 }
 
-# Read a cell description file into the snarl namespace
+# Read a cell description file into the snarl namespace, refusing a cell
+# that it describes twice
 proc snarl::gen::load {{path {}}} {
     variable cellsFile
     variable defaultCells
     if {$path eq {}} { set path $defaultCells }
+    if {[file isdirectory $path]} {
+        error "cannot read cell description $path: it is a folder"
+    }
     if {![file readable $path]} {
         error "cannot read cell description $path"
     }
-    uplevel #0 [list source $path]
+    set ::snarl::described {}
+    if {[catch {uplevel #0 [list source $path]} message]} {
+        error "cell description [display $path]: $message"
+    }
+
+    # Find names given twice
+    set seen [dict create]
+    foreach name $::snarl::described {
+        if {[dict exists $seen $name]} {
+            error "cell description [display $path]: cell $name is described twice"
+        }
+        dict set seen $name 1
+    }
     set cellsFile [file normalize $path]
     return $cellsFile
 }
@@ -133,8 +149,11 @@ proc snarl::gen::Stage {cell text known} {
     }
 
     # Build every plane
-    set planes [dict create down [network $factored nmos $output VGND ${output}_n]]
-    if {[catch {dual [dict get $planes down] pmos VPWR $output ${output}_p} up]} {
+    if {[catch {network $factored nmos $output VGND ${output}_n} down]} {
+        error "$where, pull-down: $down"
+    }
+    set planes [dict create down $down]
+    if {[catch {dual $down pmos VPWR $output ${output}_p} up]} {
         error "$where, dual pull-up: $up"
     }
     dict set planes dual $up
@@ -144,11 +163,17 @@ proc snarl::gen::Stage {cell text known} {
     # The mirror keeps the pull-down's order from the output, so both planes
     # of a mirror cell can be drawn with the same columns
     if {$selfdual} {
-        dict set planes mirror [network $factored pmos $output VPWR ${output}_p]
+        if {[catch {network $factored pmos $output VPWR ${output}_p} mirror]} {
+            error "$where, mirror pull-up: $mirror"
+        }
+        dict set planes mirror $mirror
     } elseif {$pullup eq "mirror"} {
         error "$where: -pullup mirror needs a self-dual function"
     }
-    dict set planes flip [network [flip $factored] pmos VPWR $output ${output}_p]
+    if {[catch {network [flip $factored] pmos VPWR $output ${output}_p} flipped]} {
+        error "$where, flipped pull-up: $flipped"
+    }
+    dict set planes flip $flipped
 
     # Prove every plane, then the pair in use
     set proofs [dict create]
@@ -158,6 +183,12 @@ proc snarl::gen::Stage {cell text known} {
                 "$where, [PlaneName $plane]: unproved: $result"
         }
         dict set proofs $plane $result
+    }
+
+    # Refuse a pull-down that holds the output at one level
+    set value [constant $tree]
+    if {$value ne {}} {
+        error "$where: the pull-down $expression is constant, $value for every input"
     }
     if {[catch {complementary [dict get $planes down] [dict get $planes $pullup]} message]} {
         return -code error -errorcode [list SNARL UNPROVED $cell $output pair] \
@@ -232,8 +263,12 @@ proc snarl::gen::Tie {name inputs stages} {
     # Build the plane of each stage, gated by the other's output
     set high [dict get [lindex $stages [lsearch $constants 0]] output]
     set low [dict get [lindex $stages [lsearch $constants 1]] output]
-    set up [network [list var $low] pmos VPWR $high ${high}_p]
-    set down [network [list var $high] nmos $low VGND ${low}_n]
+    if {[catch {
+        set up [network [list var $low] pmos VPWR $high ${high}_p]
+        set down [network [list var $high] nmos $low VGND ${low}_n]
+    } message]} {
+        error "$name, tie $high and $low: $message"
+    }
     if {[catch {prove_tie $up $down} result]} {
         return -code error -errorcode [list SNARL UNPROVED $name $high tie] \
             "$name, tie $high and $low: unproved: $result"
@@ -263,6 +298,26 @@ proc snarl::gen::cell {name} {
     set inputs [::snarl::get $name inputs]
     set outputs [::snarl::get $name outputs]
     set supplies $::snarl::supplies
+
+    # Check pin names
+    set pins {}
+    foreach {kind list} [list input $inputs output $outputs] {
+        foreach pin $list {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $pin]} {
+                error "$name: bad $kind name \"$pin\""
+            }
+            if {$pin in $supplies} {
+                error "$name: $kind $pin is a supply name"
+            }
+            if {$pin in $pins} {
+                if {$kind eq "output" && $pin in $inputs} {
+                    error "$name: $pin is both an input and an output"
+                }
+                error "$name: $kind $pin is named twice"
+            }
+            lappend pins $pin
+        }
+    }
 
     # Read stages in order
     set known $inputs

@@ -19,6 +19,9 @@ proc snarl::gen::Tokens {text} {
             incr index [string length $name]
             continue
         }
+        if {[regexp {^[01](?![0-9A-Za-z_])} [string range $text $index end]]} {
+            ParseError $text $position "constants are not accepted"
+        }
         switch -- $char {
             & - * { set kind and }
             | - + { set kind or }

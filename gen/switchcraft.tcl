@@ -87,9 +87,14 @@ proc print_table {} {
 # Read arguments
 if {[llength $argv] == 2 && [lindex $argv 0] eq "--network"} {
     set path [lindex $argv 1]
-    if {[catch {open $path r} channel]} { fail "cannot read $path" }
-    set text [read $channel]
-    close $channel
+    if {[file isdirectory $path]} { fail "cannot read $path: it is a folder" }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    }]} {
+        fail "cannot read $path"
+    }
     if {[catch {snarl::gen::read_network $text $path} given]} { fail $given }
     set variables [snarl::gen::network_variables $given]
     set high [dict get $given high]
@@ -119,6 +124,8 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--network"} {
             }
             fail "$path: $tree"
         }
+        if {[catch {snarl::gen::constant $tree} value]} { fail "$path: $value" }
+        if {$value ne {}} { fail "$path: the function $function is constant, $value for every input" }
         puts "switchcraft: f = [snarl::gen::text $tree]"
         set givenProof [add_row given $given $tree {}]
         set dualProof [add_row dual $dual $tree {}]
@@ -129,9 +136,15 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--network"} {
         }
     } else {
         puts "switchcraft: no function given, so the dual is proved against the network"
-        if {[catch {snarl::gen::analyse $given [snarl::gen::masks $variables]} proof]} {
-            lappend failures "given: unproved: $proof"
+        if {[catch {
+            set masks [snarl::gen::masks $variables]
+            set proof [snarl::gen::analyse $given $masks]
+        } message]} {
+            lappend failures "given: unproved: $message"
             lappend rows [list given $given {} unproved {}]
+        } elseif {[dict get $proof conducts] in [list 0 [dict get $masks {}]]} {
+            set value [expr {[dict get $proof conducts] ? "always" : "never"}]
+            fail "$path: the network $value conducts, so its function is constant"
         } else {
             lappend rows [list given $given $proof reference {}]
             if {[catch {snarl::gen::complementary $given $dual} message]} {
@@ -145,6 +158,8 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--network"} {
 } elseif {[llength $argv] == 1 && [string index [lindex $argv 0] 0] ne "-"} {
     set expression [lindex $argv 0]
     if {[catch {snarl::gen::parse $expression} tree]} { fail $tree }
+    if {[catch {snarl::gen::constant $tree} value]} { fail $value }
+    if {$value ne {}} { fail "the function $expression is constant, $value for every input" }
     puts "switchcraft: f = [snarl::gen::text $tree], [snarl::gen::literals $tree] literals"
     add_forms direct $tree $tree
 
