@@ -108,11 +108,14 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 if {![llength $names]} { usage }
 
-if {[catch {snarl::gen::load $cellsOption} message]} {
+if {[catch {
+    snarl::gen::check_folder $out
+    snarl::gen::load $cellsOption
+    file mkdir $out
+} message]} {
     puts stderr "export: $message"
     exit 1
 }
-file mkdir $out
 
 # Export every cell, then fail if any failed
 set failed 0

@@ -77,6 +77,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 if {!$drawn && !$every && !$reportWanted && ![llength $names]} { usage }
 
+if {[catch {snarl::gen::check_folder $outDirectory} message]} { fail $message }
 if {[catch {snarl::gen::load $cellsOption} message]} { fail $message }
 set command "tclsh gen/generate.tcl"
 if {$cellsOption ne {}} { append command " --cells $cellsOption" }
@@ -117,11 +118,13 @@ if {$reportWanted} {
     dict set texts switches.txt [list $text "[llength [split [string trim $text] \n]] lines"]
 }
 
-# Write schematics and the report
-file mkdir $outDirectory
+# Write schematics and the report, all or none
+set files {}
 dict for {file entry} $texts {
-    lassign $entry text size
+    lappend files [file join $outDirectory $file] [lindex $entry 0]
+}
+if {[catch {snarl::gen::write_files $files} message]} { fail $message }
+dict for {file entry} $texts {
     set path [file join $outDirectory $file]
-    if {[catch {snarl::gen::write_file $path $text} message]} { fail $message }
-    puts "generate: wrote [snarl::gen::display $path] with $size"
+    puts "generate: wrote [snarl::gen::display $path] with [lindex $entry 1]"
 }

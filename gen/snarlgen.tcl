@@ -17,10 +17,11 @@ proc snarl::gen::write_file {path text} {
     write_files [list $path $text]
 }
 
-# Write every {path text} pair of FILES or none. Every folder is checked and
-# every text is staged in a temporary file beside its path before the first
-# path is replaced; a failure after that puts back each file already
-# replaced, so the folders are left as they were.
+# Write every {path text} pair of FILES or none. Every path is checked
+# before anything is made, every text is staged in a temporary file beside
+# its path, and only then are the paths replaced, each old file kept until
+# the last rename is done. A failure puts back what was replaced and removes
+# what was made, so the folders are left as they were.
 proc snarl::gen::write_files {files} {
     if {[llength $files] % 2} {
         error "write_files: the list of paths and texts is odd"
@@ -29,36 +30,46 @@ proc snarl::gen::write_files {files} {
     if {[llength $paths] != [llength $files] / 2} {
         error "write_files: a path is given twice"
     }
+    set full [lsort -unique [lmap path $paths {file normalize $path}]]
+    if {[llength $full] != [llength $paths]} {
+        error "write_files: two paths name the same file"
+    }
 
-    # Check every path and its folder before writing
-    set made {}
+    # Check every path and find the folders to make
+    set missing {}
     foreach path $paths {
         if {[file isdirectory $path]} {
             error "cannot write $path: it is a folder"
         }
         set folder [file dirname $path]
-        set missing {}
+        set above {}
         while {![file exists $folder]} {
-            set missing [linsert $missing 0 $folder]
+            set above [linsert $above 0 $folder]
             set folder [file dirname $folder]
         }
         if {![file isdirectory $folder]} {
             error "cannot write $path: $folder is not a folder"
         }
-        foreach folder $missing {
-            if {$folder in $made} { continue }
-            if {[catch {file mkdir $folder} message]} {
-                RemoveFolders $made
-                error "cannot write $path: $message"
-            }
-            lappend made $folder
+        foreach folder $above {
+            if {$folder ni $missing} { lappend missing $folder }
         }
+    }
+
+    # Make the missing folders
+    set made {}
+    foreach folder $missing {
+        if {[catch {file mkdir $folder} message]} {
+            RemoveFolders $made
+            error "cannot make $folder: $message"
+        }
+        lappend made $folder
     }
 
     # Stage every text
     set staged {}
     foreach {path text} $files {
         set temporary "$path.tmp[pid]"
+        set channel {}
         if {[catch {
             set channel [open $temporary w]
             lappend staged $temporary
@@ -66,7 +77,7 @@ proc snarl::gen::write_files {files} {
             puts -nonewline $channel $text
             close $channel
         } message]} {
-            catch {close $channel}
+            if {$channel ne {}} { catch {close $channel} }
             foreach file $staged { catch {file delete -force $file} }
             RemoveFolders $made
             error "cannot write $path: $message"
@@ -83,24 +94,52 @@ proc snarl::gen::write_files {files} {
             lappend done [list $path $had $backup]
             file rename -force $temporary $path
         } message]} {
+            set lost {}
             foreach entry [lreverse $done] {
                 lassign $entry donePath had doneBackup
                 if {$had} {
-                    catch {file rename -force $doneBackup $donePath}
+                    set undo [list file rename -force $doneBackup $donePath]
                 } else {
-                    catch {file delete -force $donePath}
+                    set undo [list file delete -force $donePath]
                 }
+                if {[catch $undo]} { lappend lost $donePath }
             }
             foreach file $staged { catch {file delete -force $file} }
             RemoveFolders $made
+            if {[llength $lost]} {
+                error "cannot write $path: $message, and cannot put back [join $lost {, }]"
+            }
             error "cannot write $path: $message"
         }
     }
+
+    # Remove the old files
+    set kept {}
     foreach entry $done {
         lassign $entry path had backup
-        if {$had} { catch {file delete -force $backup} }
+        if {$had && [catch {file delete -force $backup}]} { lappend kept $backup }
+    }
+    if {[llength $kept]} {
+        error "wrote every file, but cannot remove the old copy [join $kept {, }]"
     }
     return $paths
+}
+
+# Check that FOLDER is a folder or can be made as one: neither it nor any
+# folder above it may be a file
+proc snarl::gen::check_folder {folder} {
+    set above $folder
+    while {![file exists $above]} {
+        set parent [file dirname $above]
+        if {$parent eq $above} { break }
+        set above $parent
+    }
+    if {[file exists $above] && ![file isdirectory $above]} {
+        if {$above eq $folder} {
+            error "cannot write to $folder: it is a file"
+        }
+        error "cannot write to $folder: $above is a file"
+    }
 }
 
 # Remove the folders of FOLDERS that write_files made, deepest first
