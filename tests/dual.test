@@ -176,6 +176,29 @@ test dual-3.8 {a dangling switch lies on no path} -body {
     }] pmos VPWR Y Y_p
 } -returnCodes error -result {switch sb has one face on both sides, so it lies on no path between the terminals}
 
+# Face walks on rotations that check_embedding would refuse
+proc broken {switches rotation} {
+    set list {}
+    foreach {literal first second} $switches {
+        lappend list [dict create literal $literal ends [list $first $second]]
+    }
+    return [dict create polarity nmos high Y low VGND nodes {Y VGND n} \
+        switches $list rotation $rotation]
+}
+
+test dual-5.1 {a face that holds every dart closes at the limit} {
+    set network [broken {a Y n b n VGND} {Y 0 n {0 1} VGND 1}]
+    lmap walk [lindex [snarl::gen::faces $network] 0] {llength $walk}
+} 4
+
+test dual-5.2 {a face walk that never closes stops after a step for each dart} -body {
+    snarl::gen::faces [broken {a Y n b n VGND c Y VGND} {Y {0 2} n {0 0} VGND {1 2}}]
+} -returnCodes error -result {the face walk from switch 0 (a) has not closed after 6 steps, one for each dart}
+
+test dual-5.3 {the walk around the terminal that never closes stops after a step for each dart} -body {
+    snarl::gen::Close [broken {a Y n b Y n c n VGND} {Y {0 1} n {0 0 1} VGND 2}]
+} -returnCodes error -result {the face walk from Y has not closed after 6 steps, one for each dart}
+
 # Bad networks given by hand
 test dual-4.1 {no terminals line} -body {
     hand {switch sa a Y VGND}

@@ -252,6 +252,22 @@ test proof-4.5 {a function of one variable more is refused} -body {
     snarl::gen::prove [snarl::gen::network $tree nmos Y VGND Y_n] $tree
 } -returnCodes error -result {17 variables, more than the proof's limit of 16}
 
+test proof-4.6 {the first vector is found at the last of the vectors} {
+    snarl::gen::FirstVector 8 2
+} 3
+
+test proof-4.7 {the least vector of a mask is taken, whichever end is set} {
+    list [snarl::gen::FirstVector 12 2] [snarl::gen::FirstVector 3 2]
+} {2 0}
+
+test proof-4.8 {a mask set only past the last vector fails} -body {
+    snarl::gen::FirstVector 16 2
+} -returnCodes error -result {no vector of 2 variables is set in the mask 16}
+
+test proof-4.9 {an empty mask fails} -body {
+    snarl::gen::FirstVector 0 3
+} -returnCodes error -result {no vector of 3 variables is set in the mask 0}
+
 # Self-duality
 test proof-5.1 {majority is self-dual and a21oi is not} {
     list [snarl::gen::selfdual [snarl::gen::parse {A&B | A&CIN | B&CIN}]] \

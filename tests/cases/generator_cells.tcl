@@ -63,3 +63,28 @@ snarl::cell case__tiefingers_1 -outputs {HI LO} \
 
 snarl::cell case__paths_1 -inputs {A B C D} -outputs {Y} \
     -stages [list [list Y [join [lrepeat 9 (A|B|C|D)] &] -wn 0.52 -wp 0.795 -factor 0]]
+
+# Pins and stages that are refused
+snarl::cell case__supply_1 -inputs {VPWR A} -outputs {Y} \
+    -stages {{Y A -wn 0.52 -wp 0.795}}
+
+snarl::cell case__supplyout_1 -inputs {A} -outputs {VGND} \
+    -stages {{Y A -wn 0.52 -wp 0.795}}
+
+snarl::cell case__twiceinput_1 -inputs {A A} -outputs {Y} \
+    -stages {{Y A -wn 0.52 -wp 0.795}}
+
+snarl::cell case__twiceoutput_1 -inputs {A} -outputs {Y Y} \
+    -stages {{Y A -wn 0.52 -wp 0.795}}
+
+snarl::cell case__inout_1 -inputs {A} -outputs {A} \
+    -stages {{Y A -wn 0.52 -wp 0.795}}
+
+snarl::cell case__stuck_1 -inputs {A} -outputs {Y} \
+    -stages {{Y {A&!A} -wn 0.52 -wp 0.795}}
+
+snarl::cell case__stuckon_1 -inputs {A} -outputs {Y} \
+    -stages {{A_N A -wn 0.42 -wp 0.42} {Y {A|!A} -wn 0.52 -wp 0.795}}
+
+snarl::cell case__one_1 -inputs {A} -outputs {Y} \
+    -stages {{Y {A&1} -wn 0.52 -wp 0.795}}
