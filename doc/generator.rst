@@ -41,12 +41,22 @@ every committed file after you change a cell, run::
 
     tclsh gen/generate.tcl --all --report
 
-The command builds and proves every model before it writes any file, so a
-failure leaves the folder as it was. It then exits with status 1, and a failed
-proof names the cell, the stage and the plane. A cell with outputs but no
-stages is refused by name, and ``--all`` leaves it out with a note.
-``snarl__tap_1`` and ``snarl__fill_1`` get schematics that hold only their
-supply pins.
+The command builds and proves every model before it writes any file. It then
+stages every schematic and the report beside their paths and replaces the old
+files only when every text is staged, putting back the old files if a rename
+fails. A failure at any step therefore leaves the out folder as it was, with
+no stray temporary file, and the command exits with status 1 and a one-line
+message. In the rare case that an old file cannot be put back, or its old
+copy cannot be removed once every file is written, the message names that
+file. A failed proof names the cell, the stage and the plane. A cell with
+outputs but no stages is refused by name, and ``--all`` leaves it out with a
+note. ``snarl__tap_1`` and ``snarl__fill_1`` get schematics that hold only
+their supply pins.
+
+Both ``generate.tcl`` and ``export.tcl`` write only under ``--out`` (by
+default ``schematics/`` and ``build/schematic/``), whatever folder you run
+them from. ``export.tcl`` runs xschem in a staging folder and a home folder
+inside ``--out`` and removes both before it ends.
 
 Every generated file names the command that made it in its first lines, and
 ``tests/generator.test`` holds the committed schematics and report equal to a
@@ -155,18 +165,30 @@ exactly where the stage output is 0 and a pull-up exactly where it is 1. The
 pull-down and the pull-up in use must never conduct together and never both be
 off. The mirror and the flipped pull-up are proved as well.
 
-=================  ======  ==============================================
-limit              value   beyond it
-=================  ======  ==============================================
-``pathLimit``      100000  enumeration stops and the network is unproved
-``variableLimit``  16      the truth table is not built, and the network
-                           is unproved
-``cubeLimit``      1024    expansion to a sum of products stops, and the
-                           stage fails
-=================  ======  ==============================================
+=================  =======  =============================================
+limit              value    beyond it
+=================  =======  =============================================
+``pathLimit``      100000   enumeration stops and the network is unproved
+``stepLimit``      1000000  enumeration stops after this many nodes
+                            reached by partial paths, and the network is
+                            unproved
+``variableLimit``  16       the truth table is not built, and the network
+                            is unproved
+``cubeLimit``      1024     expansion to a sum of products stops, and the
+                            stage fails
+=================  =======  =============================================
 
 The limits are variables in the ``snarl::gen`` namespace. A network with
 exactly ``pathLimit`` paths is proved, and one with a path more is not.
+
+Every other loop that searches is bounded by a count taken from its input,
+which a correct run never reaches: a round for each node in the search for
+shortest paths, a round for each internal node and one more in the class
+splitting of node names, a step for each dart in a face walk, a round for
+each variable in building a truth-table mask, and the count of literals and
+cubes in the depth of factoring. A loop that passes its bound stops with an
+error that names the cell and the stage where they are known, so a fault
+in the generator ends in a message and never in a hang.
 
 Switch report
 -------------
@@ -256,3 +278,29 @@ a line cannot be read, when the network is not connected, when its embedding
 is not planar (``tests/cases/twisted.net``), when its terminals share no face
 (``tests/cases/buried.net``, reported as "terminals not on the outer face"),
 and when its function names a variable that no switch uses.
+
+Refused input
+-------------
+
+The generator refuses each of the following with a one-line message that
+names the cell or the file, and writes nothing.
+
+==========================================  ==========================================
+input                                       message
+==========================================  ==========================================
+a cell described twice in one description   ``cell NAME is described twice``
+a supply (VGND, VNB, VPB, VPWR) as a pin    ``input VPWR is a supply name``
+an input or output named twice              ``input A is named twice``
+a pin that is both an input and an output   ``A is both an input and an output``
+a stage whose pull-down is constant         ``the pull-down A&!A is constant, 0 for
+                                            every input``
+``0`` or ``1`` inside an expression         ``constants are not accepted at position 3``
+``--out`` onto or under a file              ``cannot write to DIR: FILE is a file``
+``--cells`` that is a folder or unreadable  ``cannot read cell description FILE``
+==========================================  ==========================================
+
+A stage whose whole pull-down is ``0`` or ``1`` is a tie stage, as the Tie
+stages section describes, and is not refused. ``switchcraft.tcl`` refuses a
+constant function too, given as an expression or as the function of a network
+file, and a network file without a function whose network always or never
+conducts. ``--network`` given a folder or an unreadable file fails in one line.
