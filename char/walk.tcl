@@ -2,7 +2,11 @@
 
 # One input sequence that covers every arc of CELL
 proc snarl::char::walk {cell} {
-    return [walk_matrix [matrix $cell]]
+    set matrix [matrix $cell]
+    if {[catch {walk_matrix $matrix} sequence]} {
+        error "$cell: $sequence"
+    }
+    return $sequence
 }
 
 # Walk an arc matrix after the greedy-walk characterisation paper, section 2
@@ -20,9 +24,18 @@ proc snarl::char::walk_matrix {matrix} {
         }
     }
 
+    # Bound the walk by count, since each arc is taken once and each route
+    # ends at a vector that has an arc left
+    set arcs [llength [concat {*}[dict values $pending]]]
+    set limit [expr {2 * $arcs + 1}]
+    set rounds 0
+
     set current 0
     set sequence [list $current]
     while {[dict size $pending]} {
+        if {[incr rounds] > $limit} {
+            error "the walk has arcs left after $limit moves, more than its $arcs arcs can need"
+        }
         if {[dict exists $pending $current]} {
             # Take the arc to the lowest vector, the first that the paper's
             # scan along a row of M would meet
@@ -53,7 +66,13 @@ proc snarl::char::CheckMatrix {matrix} {
     variable inputLimit
     set size [llength $matrix]
     set count 0
-    while {(1 << $count) < $size} { incr count }
+    set rounds 0
+    while {(1 << $count) < $size} {
+        if {[incr rounds] > $inputLimit + 1} {
+            error "arc matrix has $size rows, more than 2^[expr {$inputLimit + 1}]"
+        }
+        incr count
+    }
     if {$size == 0 || (1 << $count) != $size} {
         error "arc matrix has $size rows, which is not a power of two"
     }
@@ -98,15 +117,19 @@ proc snarl::char::route {from targets count} {
         error "route: no target vector"
     }
 
-    # Search outwards one level at a time, each level in ascending order
+    # Search outwards one level at a time, each level in ascending order.
+    # Every vector lies within COUNT steps, which bounds the search.
     set parent [dict create $from {}]
     set level [list $from]
-    while {1} {
+    for {set distance 0} {1} {incr distance} {
         set reached [lsort -integer [lmap vector $level {
             if {$vector ni $targets} { continue }
             set vector
         }]]
         if {[llength $reached]} { break }
+        if {$distance >= $count} {
+            error "route: no target within $count steps of $from"
+        }
         set next {}
         foreach vector $level {
             for {set index 0} {$index < $count} {incr index} {
@@ -122,6 +145,9 @@ proc snarl::char::route {from targets count} {
     # Trace back from the lowest target
     set path {}
     for {set vector [lindex $reached 0]} {$vector != $from} {set vector [dict get $parent $vector]} {
+        if {[llength $path] >= $distance} {
+            error "route: the way back from $vector to $from is longer than $distance steps"
+        }
         set path [linsert $path 0 $vector]
     }
     return $path

@@ -528,6 +528,10 @@ test walk-4.7 {walk_arcs fails on an empty sequence} -body {
     snarl::char::walk_arcs {} snarl__maj3i_1
 } -returnCodes error -result {snarl__maj3i_1: empty sequence}
 
+test walk-4.8 {walk_arcs fails on vectors below 0, even one input apart} -body {
+    snarl::char::walk_arcs {-2 -1 -2} snarl__maj3i_1
+} -returnCodes error -result {snarl__maj3i_1: vector "-2" is not from 0 to 7}
+
 # Bad matrices and routes
 test walk-5.1 {a matrix of 3 rows fails} -body {
     snarl::char::walk_matrix {{0 0 0} {0 0 0} {0 0 0}}
@@ -557,6 +561,10 @@ test walk-5.7 {a matrix over 9 inputs fails} -body {
     snarl::char::walk_matrix [lrepeat 512 [lrepeat 512 0]]
 } -returnCodes error -result {arc matrix covers 9 inputs, more than the limit of 8}
 
+test walk-5.11 {a matrix of 1024 rows stops at the bound of the input count} -body {
+    snarl::char::walk_matrix [lrepeat 1024 {}]
+} -returnCodes error -result {arc matrix has 1024 rows, more than 2^9}
+
 test walk-5.8 {a route with no target fails} -body {
     snarl::char::route 0 {} 2
 } -returnCodes error -result {route: no target vector}
@@ -568,6 +576,21 @@ test walk-5.9 {a route to a vector past the last fails} -body {
 test walk-5.10 {a route over 9 inputs fails and over 8 runs} -body {
     list [catch {snarl::char::route 0 {1} 9} message] $message [snarl::char::route 0 {255} 8]
 } -result {1 {route: input count "9" is not from 0 to 8} {1 3 7 15 31 63 127 255}}
+
+# Bounds of the walk
+test walk-6.1 {a walk whose route stays put stops at its bound and names the cell} -setup {
+    rename snarl::char::route route_kept
+    proc snarl::char::route {from targets count} { return [list $from] }
+} -body {
+    snarl::char::walk snarl__maj3i_1
+} -cleanup {
+    rename snarl::char::route {}
+    rename route_kept snarl::char::route
+} -returnCodes error -result {snarl__maj3i_1: the walk has arcs left after 25 moves, more than its 12 arcs can need}
+
+test walk-6.2 {a walk that routes before each of its arcs, two moves an arc, ends} -body {
+    snarl::char::walk_matrix [make_matrix 2 {{1 0} {3 2}}]
+} -result {0 1 0 1 3 2}
 
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
