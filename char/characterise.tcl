@@ -40,57 +40,28 @@ if {$drawn} {
     lappend cells {*}[snarl::names status drawn]
 }
 if {![llength $cells]} { usage }
-set cells [lsort -unique -command {apply {{a b} {
-    set order [snarl::names]
-    expr {[lsearch -exact $order $a] - [lsearch -exact $order $b]}
-}}} $cells]
-foreach cell $cells {
-    if {[catch {snarl::get $cell inputs} message]} { fail $message }
-}
+if {[catch {snarl::char::order $cells} cells]} { fail $cells }
 set command [join [list tclsh char/characterise.tcl {*}$named]]
 set root $snarl::char::root
 cd $root
 
-# Measure every cell at every corner
+# Check every input and every path to write before the first simulation
+if {[catch {snarl::char::prepare $cells} prepared]} { fail $prepared }
+
+# Measure every named cell at every corner
 set started [clock milliseconds]
-if {[catch {snarl::char::characterise $cells -jobs $jobs} result]} {
+if {[catch {snarl::char::characterise $cells -jobs $jobs -corners [dict get $prepared corners] \
+        -netlists [dict get $prepared netlists] -models [dict get $prepared models]} result]} {
     fail $result
 }
-set corners [dict get $result corners]
-set figures [dict get $result figures]
 
-# Write the Liberty of every corner
-foreach corner $corners {
-    set path [dict get $corner lib]
-    set cornerFigures {}
-    if {[dict exists $figures [dict get $corner name]]} {
-        set cornerFigures [dict get $figures [dict get $corner name]]
-    }
-    if {[catch {snarl::char::liberty $corner $cells $cornerFigures $command} text]} {
-        fail $text
-    }
-    snarl::gen::write_file $path $text
-    puts "characterise: wrote $path"
-}
-
-# Write the Verilog models from the typical corner
-set typical $snarl::char::specifyCorner
-if {[lsearch -exact [lmap corner $corners {dict get $corner name}] $typical] < 0} {
-    fail "no corner $typical for the specify delays"
-}
-foreach cell $cells {
-    set cellFigures {}
-    if {[dict exists $figures $typical $cell]} {
-        set cellFigures [dict get $figures $typical $cell]
-    }
-    set path [file join build verilog $cell.v]
-    if {[catch {snarl::char::verilog $cell [file join verilog logic $cell.v] $cellFigures $command} text]} {
-        fail $text
-    }
-    snarl::gen::write_file $path $text
+# Write the fragments, libraries and models of the run, all or none
+if {[catch {snarl::char::outputs $prepared $result $command} files]} { fail $files }
+if {[catch {snarl::gen::write_files $files} message]} { fail $message }
+foreach path [dict keys $files] {
     puts "characterise: wrote $path"
 }
 
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 puts [format "characterise: %d cells, %d corners, %d ngspice sessions, %.1f s wall time" \
-    [llength $cells] [llength $corners] [dict get $result sessions] $seconds]
+    [llength $cells] [llength [dict get $prepared corners]] [dict get $result sessions] $seconds]

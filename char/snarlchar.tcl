@@ -11,7 +11,7 @@ if {[file join $snarl::char::root gen] ni $::auto_path} {
 }
 package require snarlgen
 
-foreach part {truth arcs walk corners deck run measure liberty verilog} {
+foreach part {truth arcs walk corners deck run measure liberty verilog library} {
     source [file join $snarl::char::home $part.tcl]
 }
 unset part

@@ -164,6 +164,22 @@ test char-1.4 {a corner with no Liberty file fails, and other tables are passed 
     snarl::char::corners [case char_corners_short.toml]
 } -returnCodes error -match glob -result {*char_corners_short.toml, corner at line 3: no lib}
 
+test char-1.5 {a corner name with a space fails} -body {
+    snarl::char::corners [case char_corners_space.toml]
+} -returnCodes error -match glob -result {*char_corners_space.toml, corner at line 3: name must be a plain quoted word}
+
+test char-1.6 {a comment after a quoted string or a number is dropped} -body {
+    lmap corner [snarl::char::corners [case char_corners_comment.toml]] {
+        list [dict get $corner name] [dict get $corner vdd]
+    }
+} -result {{tt_025C_1v80 1.8}}
+
+test char-1.7 {a number with the exponent 0 is read} -body {
+    lmap corner [snarl::char::corners [case char_corners_exponent.toml]] {
+        dict get $corner vdd
+    }
+} -result 1.8
+
 # Extracted netlists
 proc fake_project {name} {
     set project [file join $::scratch $name]
@@ -558,6 +574,360 @@ test char-7.2 {each specify delay of snarl__a21oi_1 is exactly its Liberty entry
     }
     set compared
 } -result {1 1 1 1 1 1}
+
+# A grid that is not square, so that a template named the wrong way round
+# shows, on the switch inverter
+test char-5.10 {a library on 3 slews and 2 loads names its templates 3x2, and each table has its template's size} -body {
+    set figures [dict get [characterise_case char_switch_inv.spice -slews {0.01 0.12 1.5} \
+        -loads {0.0005 0.005} -runs [file join $scratch runs-oblong]] figures tt_025C_1v80]
+    set library [lindex [liberty_groups [liberty_read [snarl::char::liberty $typical snarl__inv_1 \
+        $figures char.test]] library] 0]
+    set sizes [dict create]
+    foreach kind {lu_table_template power_lut_template} {
+        foreach statement $library {
+            if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne $kind} { continue }
+            set body [lindex $statement 3]
+            dict set sizes [lindex $statement 2] [list \
+                [llength [split [join [liberty_attribute $body index_1]] ,]] \
+                [llength [split [join [liberty_attribute $body index_2]] ,]]]
+        }
+    }
+    set problems {}
+    set cell [lindex [liberty_groups $library cell snarl__inv_1] 0]
+    set pin [lindex [liberty_groups $cell pin Y] 0]
+    foreach group [concat [liberty_groups $pin timing] [liberty_groups $pin internal_power]] {
+        foreach statement $group {
+            if {[lindex $statement 0] ne "group"} { continue }
+            lassign $statement -> table template body
+            set rows [llength [liberty_attribute $body values]]
+            set columns [llength [split [lindex [liberty_attribute $body values] 0] ,]]
+            if {![dict exists $sizes $template] || [dict get $sizes $template] ne [list $rows $columns]} {
+                lappend problems "$table of $rows by $columns on $template"
+            }
+        }
+    }
+    list [dict keys $sizes] [dict values $sizes] $problems
+} -result {{snarl_delay_3x2 snarl_energy_3x2} {{3 2} {3 2}} {}}
+
+# Cell order
+test char-10.1 {named cells are ordered as the description orders them, each once} -body {
+    list [snarl::char::order {snarl__tap_1 snarl__inv_1 snarl__tap_1 snarl__maj3i_1}] \
+        [snarl::char::order {snarl__maj3i_1 snarl__tap_1 snarl__inv_1 snarl__inv_1}]
+} -result {{snarl__maj3i_1 snarl__inv_1 snarl__tap_1} {snarl__maj3i_1 snarl__inv_1 snarl__tap_1}}
+
+test char-10.2 {a cell that is not drawn is refused} -body {
+    snarl::char::order {snarl__inv_1 snarl__inv_2}
+} -returnCodes error -result {snarl__inv_2 is planned, not drawn, so it has no layout to characterise}
+
+test char-10.3 {a cell that is not described is refused} -body {
+    snarl::char::order {snarl__inv_1 nokit__inv_1}
+} -returnCodes error -result {no cell nokit__inv_1 in cells/snarl.tcl}
+
+# Fragments, read in a folder of their own
+set fragmentFolder [file join $scratch fragments]
+set grid {{0.01 0.12} {0.0005 0.005}}
+set fragmentLines [list "    cell (\"snarl__inv_1\") \{" "        area : 3.2844;" "    \}"]
+
+proc with_fragment {stamp lines script} {
+    file delete -force $::fragmentFolder
+    set path [file join $::fragmentFolder [snarl::char::fragmentPath tt_025C_1v80 snarl__inv_1]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [snarl::char::fragment $stamp $lines]
+    close $channel
+    set here [pwd]
+    cd $::fragmentFolder
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        cd $here
+    }
+}
+
+proc read_inverter {args} {
+    set settings [dict merge [dict create -corner $::typical -grid $::grid -source "no netlist"] $args]
+    return [snarl::char::readFragment snarl__inv_1 [dict get $settings -corner] \
+        {*}[dict get $settings -grid] [dict get $settings -source]]
+}
+
+proc inverter_stamp {args} {
+    set settings [dict merge [dict create -command "tclsh char/characterise.tcl snarl__inv_1" \
+        -corner $::typical -grid $::grid -source "no netlist"] $args]
+    return [snarl::char::stamp [dict get $settings -command] [dict get $settings -corner] \
+        {*}[dict get $settings -grid] [dict get $settings -source]]
+}
+
+test char-11.1 {a fragment made on the same grid, corner and netlist gives its cell group} -body {
+    with_fragment [inverter_stamp] $fragmentLines { read_inverter }
+} -result $fragmentLines
+
+test char-11.2 {a missing fragment is refused} -body {
+    file delete -force $fragmentFolder
+    file mkdir $fragmentFolder
+    cd $fragmentFolder
+    try { read_inverter } finally { cd $root }
+} -returnCodes error -result {snarl__inv_1 has no fragment build/lib/cells/tt_025C_1v80/snarl__inv_1.lib}
+
+test char-11.3 {a fragment made on another grid is refused, whichever axis differs} -body {
+    list [catch {with_fragment [inverter_stamp -grid {{0.01 0.12} {0.0005 0.0051}}] $fragmentLines read_inverter} one] $one \
+        [catch {with_fragment [inverter_stamp -grid {{0.01 0.13} {0.0005 0.005}}] $fragmentLines read_inverter} two] $two
+} -result {1 {snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib was made on slews 0.01 0.12 ns and loads 0.0005 0.0051 pF, not on this grid} 1 {snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib was made on slews 0.01 0.13 ns and loads 0.0005 0.005 pF, not on this grid}}
+
+test char-11.4 {a fragment made at other conditions of the corner is refused} -body {
+    with_fragment [inverter_stamp -corner [dict replace $typical vdd 1.75]] $fragmentLines read_inverter
+} -returnCodes error -result {snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib was made at tt_025C_1v80 (tt, 1.75 V, 25 C), not tt_025C_1v80 (tt, 1.8 V, 25 C)}
+
+test char-11.5 {a fragment made from another netlist is refused} -body {
+    with_fragment [inverter_stamp -source "build/extracted/snarl__inv_1.spice of crc32 0000000a"] $fragmentLines {
+        read_inverter -source "build/extracted/snarl__inv_1.spice of crc32 0000000b"
+    }
+} -returnCodes error -result {snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib was made from build/extracted/snarl__inv_1.spice of crc32 0000000a, not the present build/extracted/snarl__inv_1.spice of crc32 0000000b}
+
+test char-11.6 {a fragment whose first line does not read is refused} -body {
+    with_fragment "/* Generated on slews 0.01 0.12 */" $fragmentLines read_inverter
+} -returnCodes error -result {snarl__inv_1: cannot read the first line of build/lib/cells/tt_025C_1v80/snarl__inv_1.lib}
+
+test char-11.7 {a fragment cut short or holding another cell is refused} -body {
+    list [catch {with_fragment [inverter_stamp] [lrange $fragmentLines 0 1] read_inverter} one] $one \
+        [catch {with_fragment [inverter_stamp] [lreplace $fragmentLines 0 0 "    cell (\"snarl__inv_2\") \{"] read_inverter} two] $two
+} -result {1 {snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib does not hold the cell group of snarl__inv_1} 1 {snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib does not hold the cell group of snarl__inv_1}}
+
+test char-11.8 {the netlist of a fragment is named with the checksum of its text} -body {
+    set path [file join $scratch netlist.spice]
+    set channel [open $path w]
+    puts -nonewline $channel "* netlist\n"
+    close $channel
+    list [snarl::char::netlistSource snarl__inv_1 $path] [snarl::char::netlistSource snarl__tap_1 {}]
+} -result [list [format "build/extracted/snarl__inv_1.spice of crc32 %08x" [zlib crc32 "* netlist\n"]] {no netlist}]
+
+# Paths to write
+test char-12.1 {a path under folders that do not exist yet can be written} -body {
+    snarl::char::writable [file join $scratch paths one two three.lib]
+} -result {}
+
+test char-12.2 {a path under a file, or that is a folder, cannot be written} -body {
+    file mkdir [file join $scratch paths]
+    set file [file join $scratch paths file]
+    set channel [open $file w]
+    close $channel
+    list [catch {snarl::char::writable [file join $file deeper x.lib]} one] $one \
+        [catch {snarl::char::writable [file join $scratch paths]} two] $two
+} -result [list 1 "cannot write [file join $scratch paths file deeper x.lib]: [file join $scratch paths file] is not a folder" \
+    1 "cannot write [file join $scratch paths]: it is a folder"]
+
+# The command, run from another folder on a scratch project: a copy of the
+# characteriser and the generator, with the cells of the cases, in which the
+# switch inverter stands in for the extracted snarl__inv_1
+set project [file join $scratch project]
+set elsewhere [file join $scratch elsewhere]
+proc make_project {} {
+    global project root
+    file delete -force $project $::elsewhere
+    file mkdir $project $::elsewhere
+    foreach folder {char gen} {
+        file copy [file join $root $folder] [file join $project $folder]
+    }
+    foreach path {layout/template.tcl signoff/snarl.limits.toml verilog/logic/snarl__inv_1.v
+            verilog/logic/snarl__tap_1.v} {
+        file mkdir [file dirname [file join $project $path]]
+        file copy [file join $root $path] [file join $project $path]
+    }
+    file mkdir [file join $project cells]
+    set channel [open [file join $project cells snarl.tcl] w]
+    puts $channel [read_file [file join $root cells snarl.tcl]]
+    puts -nonewline $channel [read_file [case char_cells.tcl]]
+    close $channel
+    foreach folder {gds schematic extracted} {
+        file mkdir [file join $project build $folder]
+    }
+    touch [file join $project build gds snarl__inv_1.gds] 1000
+    touch [file join $project build schematic snarl__inv_1.spice] 1000
+    file copy [case char_switch_inv.spice] [file join $project build extracted snarl__inv_1.spice]
+}
+
+# Run the project's command from the other folder, giving its exit status and output
+proc run_command {args} {
+    set here [pwd]
+    cd $::elsewhere
+    try {
+        set status [catch {exec [info nameofexecutable] [file join $::project char characterise.tcl] \
+            -j 2 {*}$args 2>@1} output]
+    } finally {
+        cd $here
+    }
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# Every file under FOLDER with its size, time and checksum
+proc tree {folder} {
+    set found {}
+    set pending [list $folder]
+    while {[llength $pending]} {
+        set pending [lassign $pending current]
+        set entries [concat [glob -nocomplain -directory $current *] \
+            [glob -nocomplain -types hidden -directory $current *]]
+        foreach entry [lsort $entries] {
+            if {[file tail $entry] in {. ..}} { continue }
+            if {[file isdirectory $entry]} {
+                lappend pending $entry
+                lappend found [list $entry folder]
+                continue
+            }
+            lappend found [list $entry {*}[file_state $entry]]
+        }
+    }
+    return [lsort -index 0 $found]
+}
+
+proc file_state {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return [list [file size $path] [file mtime $path] [zlib crc32 $data]]
+}
+
+# Files of the project outside build/, and of the other folder
+proc outside_build {} {
+    set build [file join $::project build]
+    return [concat [lmap entry [tree $::project] {
+        if {[string first $build/ [lindex $entry 0]/] == 0} { continue }
+        set entry
+    }] [tree $::elsewhere]]
+}
+
+proc library_cells {corner} {
+    set library [lindex [liberty_groups [liberty_read [read_file \
+        [file join $::project build lib snarl__$corner.lib]]] library] 0]
+    return [lmap statement $library {
+        if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne "cell"} { continue }
+        lindex $statement 2
+    }]
+}
+
+proc fragment_of {corner cell} {
+    return [read_file [file join $::project build lib cells $corner $cell.lib]]
+}
+
+prepare projectMade make_project
+
+test char-9.1 {a cell run alone on a build with no other fragment stops before any simulation and names the command} -body {
+    lassign [run_command snarl__inv_1] status output
+    list $status $output [file exists [file join $project build lib]] [file exists [file join $project build run]] \
+        [file exists [file join $project build verilog]]
+} -result {1 {characterise: snarl__tap_1 has no fragment build/lib/cells/tt_025C_1v80/snarl__tap_1.lib; run tclsh char/characterise.tcl --drawn} 0 0 0}
+
+test char-9.2 {a cell that is not drawn is refused by the command} -body {
+    run_command snarl__inv_2
+} -result {1 {characterise: snarl__inv_2 is planned, not drawn, so it has no layout to characterise}}
+
+set before [outside_build]
+prepare drawnRun {run_command --drawn}
+
+test char-9.3 {run from another folder, the command writes only under the project's build} -body {
+    list [lindex $drawnRun 0] [expr {[outside_build] eq $before}] [glob -nocomplain -directory $elsewhere *] \
+        [lsort [glob -nocomplain -tails -directory [file join $project build] *]]
+} -result {0 1 {} {extracted gds lib run schematic verilog}}
+
+test char-9.4 {the libraries of a run of every drawn cell hold every drawn cell once} -body {
+    list [library_cells tt_025C_1v80] [library_cells ss_100C_1v60] \
+        [lsort [glob -nocomplain -tails -directory [file join $project build lib cells tt_025C_1v80] *]]
+} -result {{snarl__inv_1 snarl__tap_1} {snarl__inv_1 snarl__tap_1} {snarl__inv_1.lib snarl__tap_1.lib}}
+
+set inverterFragment [file_state [file join $project build lib cells tt_025C_1v80 snarl__inv_1.lib]]
+set drawnLibrary [read_file [file join $project build lib snarl__tt_025C_1v80.lib]]
+prepare tapRun {run_command snarl__tap_1 snarl__tap_1}
+
+test char-9.5 {a cell run alone, and named twice, is written once and keeps every other cell} -body {
+    set library [read_file [file join $project build lib snarl__tt_025C_1v80.lib]]
+    list [lindex $tapRun 0] [regexp -all -line {^characterise: wrote build/lib/cells/tt_025C_1v80/snarl__tap_1\.lib$} [lindex $tapRun 1]] \
+        [library_cells tt_025C_1v80] [library_cells ss_100C_1v60] \
+        [expr {[file_state [file join $project build lib cells tt_025C_1v80 snarl__inv_1.lib]] eq $inverterFragment}] \
+        [expr {[lrange [split $library \n] 1 end] eq [lrange [split $drawnLibrary \n] 1 end]}] \
+        [lindex [split $library \n] 0]
+} -result {0 1 {snarl__inv_1 snarl__tap_1} {snarl__inv_1 snarl__tap_1} 1 1 {/* Generated by tclsh char/characterise.tcl snarl__tap_1 snarl__tap_1, with the other cells from build/lib/cells/tt_025C_1v80 */}}
+
+set tapFragment [file_state [file join $project build lib cells tt_025C_1v80 snarl__tap_1.lib]]
+prepare inverterRun {run_command snarl__inv_1}
+
+test char-9.6 {another cell run alone keeps the first} -body {
+    list [lindex $inverterRun 0] [library_cells tt_025C_1v80] [library_cells ss_100C_1v60] \
+        [expr {[file_state [file join $project build lib cells tt_025C_1v80 snarl__tap_1.lib]] eq $tapFragment}]
+} -result {0 {snarl__inv_1 snarl__tap_1} {snarl__inv_1 snarl__tap_1} 1}
+
+# Runs that must stop before the first simulation, after SCRIPT has made
+# their fault, and leave the project as it was
+proc unchanged_run {script args} {
+    uplevel 1 $script
+    set build [tree [file join $::project build]]
+    set outside [outside_build]
+    lassign [run_command {*}$args] status output
+    return [list $status $output [expr {[tree [file join $::project build]] eq $build}] \
+        [expr {[outside_build] eq $outside}]]
+}
+
+proc edit_file {path from to} {
+    set text [read_file $path]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+}
+
+test char-9.7 {a changed extracted netlist makes its fragment stale} -body {
+    set netlist [file join $project build extracted snarl__inv_1.spice]
+    unchanged_run { edit_file $netlist 10Meg 11Meg } snarl__tap_1
+} -cleanup {
+    file copy -force [case char_switch_inv.spice] $netlist
+} -match glob -result {1 {characterise: snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib was made from build/extracted/snarl__inv_1.spice of crc32 *, not the present build/extracted/snarl__inv_1.spice of crc32 *; run tclsh char/characterise.tcl --drawn} 1 1}
+
+test char-9.8 {a fragment made on another grid stops the merge} -setup {
+    set fragment [file join $project build lib cells ss_100C_1v60 snarl__inv_1.lib]
+    set kept [read_file $fragment]
+} -body {
+    unchanged_run { edit_file $fragment "on slews 0.01 " "on slews 0.02 " } snarl__tap_1
+} -cleanup {
+    set channel [open $fragment w]
+    puts -nonewline $channel $kept
+    close $channel
+} -result {1 {characterise: snarl__inv_1: build/lib/cells/ss_100C_1v60/snarl__inv_1.lib was made on slews 0.02 0.035 0.12 0.43 1.5 ns and loads 0.0005 0.0016 0.005 0.016 0.05 pF, not on this grid; run tclsh char/characterise.tcl --drawn} 1 1}
+
+test char-9.9 {a renamed typical corner stops the run before any simulation} -setup {
+    set limits [file join $project signoff snarl.limits.toml]
+} -body {
+    unchanged_run { edit_file $limits tt_025C_1v80 tt_027C_1v80 } snarl__inv_1
+} -cleanup {
+    file copy -force [file join $root signoff snarl.limits.toml] $limits
+} -result {1 {characterise: no corner tt_025C_1v80 for the specify delays in signoff/snarl.limits.toml, only tt_027C_1v80 ss_100C_1v60} 1 1}
+
+test char-9.10 {a missing logic model stops the run before any simulation} -setup {
+    set model [file join $project verilog logic snarl__inv_1.v]
+} -body {
+    unchanged_run { file delete $model } snarl__inv_1
+} -cleanup {
+    file copy -force [file join $root verilog logic snarl__inv_1.v] $model
+} -result {1 {characterise: snarl__inv_1: cannot read the logic model verilog/logic/snarl__inv_1.v} 1 1}
+
+test char-9.11 {build/lib as a file stops the run with one line before any simulation} -setup {
+    set lib [file join $project build lib]
+    file rename $lib $lib.kept
+    touch $lib 1000
+} -body {
+    unchanged_run {} --drawn
+} -cleanup {
+    file delete $lib
+    file rename $lib.kept $lib
+} -result {1 {characterise: cannot write build/lib/snarl__tt_025C_1v80.lib: build/lib is not a folder} 1 1}
+
+test char-9.12 {build/verilog as a file stops the run with one line before any simulation} -setup {
+    set verilog [file join $project build verilog]
+    file rename $verilog $verilog.kept
+    touch $verilog 1000
+} -body {
+    unchanged_run {} snarl__inv_1
+} -cleanup {
+    file delete $verilog
+    file rename $verilog.kept $verilog
+} -result {1 {characterise: cannot write build/verilog/snarl__inv_1.v: build/verilog is not a folder} 1 1}
 
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
