@@ -15,25 +15,33 @@ input at each step and covers every arc. One ngspice session for each cell
 and corner plays that sequence at every point of a slew and load grid, and
 then measures each arc again in a copy of the cell that starts at rest.
 
+The walk is bounded by count, so that a fault in it stops instead of running
+on. A walk that has taken more than twice as many moves as the cell has arcs,
+and one more, stops with a message that names the cell, and so does a route
+to the next arc that searches further than the cell has inputs.
+
 Running the characteriser
 -------------------------
 
-You run it from the project root after the layouts, the schematic netlists
-and the extraction are built::
+You run it after the layouts, the schematic netlists and the extraction are
+built::
 
     signoff extract signoff/snarl.toml $(tclsh cells/snarl.tcl drawn)
     tclsh char/characterise.tcl --drawn
 
-You can also name cells instead of ``--drawn``. ``-j N`` sets how many
-sessions run at a time, and the default is the number of cores. Each session
-runs in one thread. The command prints every session with its time, then the
-number of sessions and the wall time of the whole characterisation.
+The command works in the project root from whatever folder you run it, and
+writes only under ``build/``. ``-j N`` sets how many sessions run at a time,
+and the default is the number of cores. Each session runs in one thread. The
+command prints every session with its time, every file that it wrote, then
+the number of sessions and the wall time of the whole characterisation.
 
 ==========================================  ===================================
 file                                        contents
 ==========================================  ===================================
-``build/lib/snarl__tt_025C_1v80.lib``       Liberty of every named cell at
-                                            the typical corner
+``build/lib/cells/CORNER/CELL.lib``         Liberty fragment of one cell at one
+                                            corner
+``build/lib/snarl__tt_025C_1v80.lib``       Liberty of every drawn cell at the
+                                            typical corner
 ``build/lib/snarl__ss_100C_1v60.lib``       the same at the slow corner
 ``build/verilog/CELL.v``                    the logic of ``verilog/logic/CELL.v``
                                             with a ``specify`` block
@@ -41,6 +49,34 @@ file                                        contents
                                             ``.spiceinit`` and ``ngspice.log``
                                             of one session
 ==========================================  ===================================
+
+Every run writes a fragment for each cell that it measures at each corner.
+The first line of a fragment names the command, the grid, the corner's
+conditions and the checksum of the extracted netlist that the cell was
+measured on, and the rest is the cell's group. The library of each corner is
+then merged from the fragments of every drawn cell, in the order of
+``cells/snarl.tcl``. You can therefore name cells in place of ``--drawn``, for
+example ``tclsh char/characterise.tcl snarl__inv_1`` after the inverter is
+redrawn, and the libraries still hold every drawn cell. A cell that is not
+drawn is refused.
+
+The merge refuses a drawn cell whose fragment is missing, cannot be read, was
+made on another grid or at other conditions of its corner, or was measured on
+an extracted netlist that has changed since. The message names the cell and
+the command that measures every cell that needs it again. The first line of a
+library names the command that merged it, and when that command did not
+measure every drawn cell, it adds that the other cells come from
+``build/lib/cells/CORNER``. Only a run with ``--drawn``, as ``make
+characterise`` makes, writes the libraries that ``make views`` commits.
+
+A run writes all or nothing. Before the first simulation it reads the kit's
+models, the corners, the typical corner of the specify delays, and every
+extracted netlist, logic model, function, area and fragment that it needs,
+and checks that every path that it writes lies in a folder that is, or can
+be made. The first fault stops the run with a message of one line, before
+anything is written. After the simulations, every fragment, library and model
+of the run is written in one step, and a failure while writing puts back the
+files that were there.
 
 The first lines of every Liberty and Verilog file name the command that made
 them. The job count is left out, because it changes no figure.
@@ -324,7 +360,8 @@ does not show how far such a history can lie from the copies at rest.
 Tests
 -----
 
-``tests/char.test`` covers the corner reader, stale and missing netlists,
+``tests/char.test`` covers the corner reader (a name with a space is
+refused, and a trailing comment and an exponent are read), stale and missing netlists,
 ngspice errors, failed measures, unreadable output, the copies at rest (one
 for each measured step, held at its from-vector, switching once), the choice
 of the slower of the walk and the copy at rest in both orders, the choice of
@@ -354,6 +391,37 @@ snarl__a21oi_1, capacitance of B1  Cox L W of its two gates plus its wire       
 
 Cox comes from the kit's toxe of 4.148 nm. For B1 the hand value is 2.04 fF
 and the library gives 2.04 fF at tt_025C_1v80.
+
+The same suite runs the command on a scratch project under
+``build/test/char``, from another folder. The project holds a copy of
+``char/`` and ``gen/`` with the cells of ``tests/cases/char_cells.tcl``, a
+drawn inverter, a tap and an inverter that is not drawn, and the switch
+inverter stands in for the extracted netlist of ``snarl__inv_1``.
+
+=========================================  ===================================
+run                                        expected
+=========================================  ===================================
+the inverter alone, with no fragments      stops before any simulation and
+                                           names ``--drawn``
+the inverter that is not drawn             refused
+``--drawn``                                writes only under the project's
+                                           ``build/``, and both libraries hold
+                                           both cells
+the tap alone, named twice                 its fragment written once, the
+                                           inverter's kept, and the libraries
+                                           equal but for their first line
+the inverter alone                         the tap's fragment kept
+a changed netlist, a fragment on another   each stops before any simulation
+grid, a renamed typical corner, a missing  with one line, and leaves the
+logic model, ``build/lib`` or              project as it was
+``build/verilog`` made a file
+=========================================  ===================================
+
+Unit cases cover the order of named cells in both orders, the fragment reader
+on a missing, unreadable, cut or foreign fragment and on each field of the
+first line, and the check of a path to write. A library on a grid of 3 slews
+by 2 loads must name its templates 3x2 and give each table the size of its
+template.
 
 ``tests/agreement.test`` runs the reader on the reports in ``tests/cases/``.
 
