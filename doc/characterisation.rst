@@ -67,8 +67,9 @@ the command that measures every cell that needs it again. The first line of a
 library names the command that merged it, and when that command did not
 measure every drawn cell, it adds that the other cells come from
 ``build/lib/cells/CORNER``. The committed libraries name ``--drawn``, so you
-must run the command with ``--drawn``, as ``make characterise`` does, before
-``make views`` copies the libraries into ``lib/``.
+must run the command with ``--drawn`` before ``make views`` copies the
+libraries into ``lib/``. After a run of some cells, ``make characterise``
+finds the libraries newer than their sources and does not run it for you.
 
 A run writes all or nothing. Before the first simulation it reads the kit's
 models, the corners, the typical corner of the specify delays, and every
