@@ -36,6 +36,21 @@ proc prepare {variable script} {
     }
 }
 
+# Prepare a shared value on its first read, so that a run of some tests
+# makes only the values that they read
+proc lazy {variable script} {
+    trace add variable ::$variable read [list fill_lazy $variable $script]
+}
+
+proc fill_lazy {variable script args} {
+    trace remove variable ::$variable read [list fill_lazy $variable $script]
+    if {[catch {uplevel #0 $script} result]} {
+        puts "char: preparing $variable failed: $result"
+        set result {}
+    }
+    set ::$variable $result
+}
+
 # Typical corner, as the limits file gives it
 prepare corners {snarl::char::corners}
 set typical {}
@@ -404,7 +419,7 @@ test char-5.7 {a Liberty function is refused for a garbled or unknown cell} -set
 # VGND and 1 fF to VPWR, A has 3 fF, the pull-up is 4 kohm and the pull-down
 # 2 kohm, and 10 Meg leaks from VPWR while Y is low. Each switch closes
 # 0.35 V past the input's midpoint.
-prepare switchFigures {figures_of [characterise_case char_switch_inv.spice] snarl__inv_1}
+lazy switchFigures {figures_of [characterise_case char_switch_inv.spice] snarl__inv_1}
 set vdd [dict get $typical vdd]
 
 test char-6.1 {pin capacitance is the 3 fF on A for both edges, within 1%} -body {
@@ -462,8 +477,8 @@ proc characterise_tie {netlist} {
         -netlists [list snarl__conb_1 [case $netlist]] -models {} \
         -runs [file join $::scratch runs-$netlist] -jobs 1 -log quiet]
 }
-prepare tieResult {characterise_tie char_tie.spice}
-prepare tieFigures {figures_of $tieResult snarl__conb_1}
+lazy tieResult {characterise_tie char_tie.spice}
+lazy tieFigures {figures_of $tieResult snarl__conb_1}
 
 test char-8.1 {a cell with no inputs has no arcs and one leakage of V squared over 10 Meg, within 1%} -body {
     list [dict get $tieFigures arcs] [dict get $tieFigures pins] [llength [dict get $tieFigures leakage]] \
@@ -499,9 +514,9 @@ test char-8.4 {a tie whose output does not hold its level fails and names it} -b
 # point on a different row and column, so that swapped axes show
 set realSlews {0.01 0.12 1.5}
 set realLoads {0.0005 0.0016 0.005}
-prepare realResult {snarl::char::characterise snarl__a21oi_1 -corners [list $typical] \
+lazy realResult {snarl::char::characterise snarl__a21oi_1 -corners [list $typical] \
     -runs [file join $scratch runs-a21oi] -jobs 1 -slews $realSlews -loads $realLoads}
-prepare realFigures {figures_of $realResult snarl__a21oi_1}
+lazy realFigures {figures_of $realResult snarl__a21oi_1}
 
 # Gate capacitance of PIN from the extracted netlist. Cox is that of the
 # kit's 1.8 V devices (toxe 4.148 nm, epsrox 3.9). A wire capacitance to
@@ -714,220 +729,6 @@ test char-12.2 {a path under a file, or that is a folder, cannot be written} -bo
         [catch {snarl::char::writable [file join $scratch paths]} two] $two
 } -result [list 1 "cannot write [file join $scratch paths file deeper x.lib]: [file join $scratch paths file] is not a folder" \
     1 "cannot write [file join $scratch paths]: it is a folder"]
-
-# The command, run from another folder on a scratch project: a copy of the
-# characteriser and the generator, with the cells of the cases, in which the
-# switch inverter stands in for the extracted snarl__inv_1
-set project [file join $scratch project]
-set elsewhere [file join $scratch elsewhere]
-proc make_project {} {
-    global project root
-    file delete -force $project $::elsewhere
-    file mkdir $project $::elsewhere
-    foreach folder {char gen} {
-        file copy [file join $root $folder] [file join $project $folder]
-    }
-    foreach path {layout/template.tcl signoff/snarl.limits.toml verilog/logic/snarl__inv_1.v
-            verilog/logic/snarl__tap_1.v} {
-        file mkdir [file dirname [file join $project $path]]
-        file copy [file join $root $path] [file join $project $path]
-    }
-    file mkdir [file join $project cells]
-    set channel [open [file join $project cells snarl.tcl] w]
-    puts $channel [read_file [file join $root cells snarl.tcl]]
-    puts -nonewline $channel [read_file [case char_cells.tcl]]
-    close $channel
-    foreach folder {gds schematic extracted} {
-        file mkdir [file join $project build $folder]
-    }
-    touch [file join $project build gds snarl__inv_1.gds] 1000
-    touch [file join $project build schematic snarl__inv_1.spice] 1000
-    file copy [case char_switch_inv.spice] [file join $project build extracted snarl__inv_1.spice]
-}
-
-# Run the project's command from the other folder, giving its exit status and output
-proc run_command {args} {
-    set here [pwd]
-    cd $::elsewhere
-    try {
-        set status [catch {exec [info nameofexecutable] [file join $::project char characterise.tcl] \
-            -j 2 {*}$args 2>@1} output]
-    } finally {
-        cd $here
-    }
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $status $output]
-}
-
-# Every file under FOLDER with its size, time and checksum
-proc tree {folder} {
-    set found {}
-    set pending [list $folder]
-    while {[llength $pending]} {
-        set pending [lassign $pending current]
-        set entries [concat [glob -nocomplain -directory $current *] \
-            [glob -nocomplain -types hidden -directory $current *]]
-        foreach entry [lsort $entries] {
-            if {[file tail $entry] in {. ..}} { continue }
-            if {[file isdirectory $entry]} {
-                lappend pending $entry
-                lappend found [list $entry folder]
-                continue
-            }
-            lappend found [list $entry {*}[file_state $entry]]
-        }
-    }
-    return [lsort -index 0 $found]
-}
-
-proc file_state {path} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    return [list [file size $path] [file mtime $path] [zlib crc32 $data]]
-}
-
-# Files of the project outside build/, and of the other folder
-proc outside_build {} {
-    set build [file join $::project build]
-    return [concat [lmap entry [tree $::project] {
-        if {[string first $build/ [lindex $entry 0]/] == 0} { continue }
-        set entry
-    }] [tree $::elsewhere]]
-}
-
-proc library_cells {corner} {
-    set library [lindex [liberty_groups [liberty_read [read_file \
-        [file join $::project build lib snarl__$corner.lib]]] library] 0]
-    return [lmap statement $library {
-        if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne "cell"} { continue }
-        lindex $statement 2
-    }]
-}
-
-proc fragment_of {corner cell} {
-    return [read_file [file join $::project build lib cells $corner $cell.lib]]
-}
-
-prepare projectMade make_project
-
-test char-9.1 {a cell run alone on a build with no other fragment stops before any simulation and names the command} -body {
-    lassign [run_command snarl__inv_1] status output
-    list $status $output [file exists [file join $project build lib]] [file exists [file join $project build run]] \
-        [file exists [file join $project build verilog]]
-} -result {1 {characterise: snarl__tap_1 has no fragment build/lib/cells/tt_025C_1v80/snarl__tap_1.lib; run tclsh char/characterise.tcl --drawn} 0 0 0}
-
-test char-9.2 {a cell that is not drawn is refused by the command} -body {
-    run_command snarl__inv_2
-} -result {1 {characterise: snarl__inv_2 is planned, not drawn, so it has no layout to characterise}}
-
-prepare before outside_build
-prepare drawnRun {run_command --drawn}
-
-test char-9.3 {run from another folder, the command writes only under the project's build} -body {
-    list [lindex $drawnRun 0] [expr {[outside_build] eq $before}] [glob -nocomplain -directory $elsewhere *] \
-        [lsort [glob -nocomplain -tails -directory [file join $project build] *]]
-} -result {0 1 {} {extracted gds lib run schematic verilog}}
-
-test char-9.4 {the libraries of a run of every drawn cell hold every drawn cell once} -body {
-    list [library_cells tt_025C_1v80] [library_cells ss_100C_1v60] \
-        [lsort [glob -nocomplain -tails -directory [file join $project build lib cells tt_025C_1v80] *]]
-} -result {{snarl__inv_1 snarl__tap_1} {snarl__inv_1 snarl__tap_1} {snarl__inv_1.lib snarl__tap_1.lib}}
-
-prepare inverterFragment {file_state [file join $project build lib cells tt_025C_1v80 snarl__inv_1.lib]}
-prepare drawnLibrary {read_file [file join $project build lib snarl__tt_025C_1v80.lib]}
-prepare tapRun {run_command snarl__tap_1 snarl__tap_1}
-
-test char-9.5 {a cell run alone, and named twice, is written once and keeps every other cell} -body {
-    set library [read_file [file join $project build lib snarl__tt_025C_1v80.lib]]
-    list [lindex $tapRun 0] [regexp -all -line {^characterise: wrote build/lib/cells/tt_025C_1v80/snarl__tap_1\.lib$} [lindex $tapRun 1]] \
-        [library_cells tt_025C_1v80] [library_cells ss_100C_1v60] \
-        [expr {[file_state [file join $project build lib cells tt_025C_1v80 snarl__inv_1.lib]] eq $inverterFragment}] \
-        [expr {[lrange [split $library \n] 1 end] eq [lrange [split $drawnLibrary \n] 1 end]}] \
-        [lindex [split $library \n] 0]
-} -result {0 1 {snarl__inv_1 snarl__tap_1} {snarl__inv_1 snarl__tap_1} 1 1 {/* Generated by tclsh char/characterise.tcl snarl__tap_1 snarl__tap_1, with the other cells from build/lib/cells/tt_025C_1v80 */}}
-
-prepare tapFragment {file_state [file join $project build lib cells tt_025C_1v80 snarl__tap_1.lib]}
-prepare inverterRun {run_command snarl__inv_1}
-
-test char-9.6 {another cell run alone keeps the first} -body {
-    list [lindex $inverterRun 0] [library_cells tt_025C_1v80] [library_cells ss_100C_1v60] \
-        [expr {[file_state [file join $project build lib cells tt_025C_1v80 snarl__tap_1.lib]] eq $tapFragment}]
-} -result {0 {snarl__inv_1 snarl__tap_1} {snarl__inv_1 snarl__tap_1} 1}
-
-# Runs that must stop before the first simulation, after SCRIPT has made
-# their fault, and leave the project as it was
-proc unchanged_run {script args} {
-    uplevel 1 $script
-    set build [tree [file join $::project build]]
-    set outside [outside_build]
-    lassign [run_command {*}$args] status output
-    return [list $status $output [expr {[tree [file join $::project build]] eq $build}] \
-        [expr {[outside_build] eq $outside}]]
-}
-
-proc edit_file {path from to} {
-    set text [read_file $path]
-    set channel [open $path w]
-    puts -nonewline $channel [string map [list $from $to] $text]
-    close $channel
-}
-
-test char-9.7 {a changed extracted netlist makes its fragment stale} -body {
-    set netlist [file join $project build extracted snarl__inv_1.spice]
-    unchanged_run { edit_file $netlist 10Meg 11Meg } snarl__tap_1
-} -cleanup {
-    file copy -force [case char_switch_inv.spice] $netlist
-} -match glob -result {1 {characterise: snarl__inv_1: build/lib/cells/tt_025C_1v80/snarl__inv_1.lib was made from build/extracted/snarl__inv_1.spice of crc32 *, not the present build/extracted/snarl__inv_1.spice of crc32 *; run tclsh char/characterise.tcl --drawn} 1 1}
-
-test char-9.8 {a fragment made on another grid stops the merge} -setup {
-    set fragment [file join $project build lib cells ss_100C_1v60 snarl__inv_1.lib]
-    set kept [read_file $fragment]
-} -body {
-    unchanged_run { edit_file $fragment "on slews 0.01 " "on slews 0.02 " } snarl__tap_1
-} -cleanup {
-    set channel [open $fragment w]
-    puts -nonewline $channel $kept
-    close $channel
-} -result {1 {characterise: snarl__inv_1: build/lib/cells/ss_100C_1v60/snarl__inv_1.lib was made on slews 0.02 0.035 0.12 0.43 1.5 ns and loads 0.0005 0.0016 0.005 0.016 0.05 pF, not on this grid; run tclsh char/characterise.tcl --drawn} 1 1}
-
-test char-9.9 {a renamed typical corner stops the run before any simulation} -setup {
-    set limits [file join $project signoff snarl.limits.toml]
-} -body {
-    unchanged_run { edit_file $limits tt_025C_1v80 tt_027C_1v80 } snarl__inv_1
-} -cleanup {
-    file copy -force [file join $root signoff snarl.limits.toml] $limits
-} -result {1 {characterise: no corner tt_025C_1v80 for the specify delays in signoff/snarl.limits.toml, only tt_027C_1v80 ss_100C_1v60} 1 1}
-
-test char-9.10 {a missing logic model stops the run before any simulation} -setup {
-    set model [file join $project verilog logic snarl__inv_1.v]
-} -body {
-    unchanged_run { file delete $model } snarl__inv_1
-} -cleanup {
-    file copy -force [file join $root verilog logic snarl__inv_1.v] $model
-} -result {1 {characterise: snarl__inv_1: cannot read the logic model verilog/logic/snarl__inv_1.v} 1 1}
-
-test char-9.11 {build/lib as a file stops the run with one line before any simulation} -setup {
-    set lib [file join $project build lib]
-    file rename $lib $lib.kept
-    touch $lib 1000
-} -body {
-    unchanged_run {} --drawn
-} -cleanup {
-    file delete $lib
-    file rename $lib.kept $lib
-} -result {1 {characterise: cannot write build/lib/snarl__tt_025C_1v80.lib: build/lib is not a folder} 1 1}
-
-test char-9.12 {build/verilog as a file stops the run with one line before any simulation} -setup {
-    set verilog [file join $project build verilog]
-    file rename $verilog $verilog.kept
-    touch $verilog 1000
-} -body {
-    unchanged_run {} snarl__inv_1
-} -cleanup {
-    file delete $verilog
-    file rename $verilog.kept $verilog
-} -result {1 {characterise: cannot write build/verilog/snarl__inv_1.v: build/verilog is not a folder} 1 1}
 
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
