@@ -18,8 +18,9 @@ proc fail {message} {
     exit 1
 }
 
-# Copy the project at ROOT to FOLDER, leaving out its build and history, and
-# point the copy's build at the project's own so that suites read its views
+# Copy the project at ROOT to FOLDER, leaving out its build and history. The
+# views that the suites read are copied too, times kept, so that no suite of
+# a copy writes into the project's own build.
 proc copy_project {root folder} {
     file delete -force $folder
     file mkdir $folder
@@ -27,8 +28,12 @@ proc copy_project {root folder} {
         if {$entry in {build .git}} { continue }
         file copy [file join $root $entry] [file join $folder $entry]
     }
-    if {[file isdirectory [file join $root build]]} {
-        file link -symbolic [file join $folder build] [file join $root build]
+    foreach view {extracted gds schematic lef lib verilog} {
+        set source [file join $root build $view]
+        if {[file isdirectory $source]} {
+            file mkdir [file join $folder build]
+            file copy $source [file join $folder build $view]
+        }
     }
 }
 
@@ -58,8 +63,10 @@ proc read_patch {path} {
     return [list $name $command]
 }
 
-# Run SUITE with ARGUMENTS in FOLDER, logging to LOG; return pass, fail or
-# crash with the suite's counts
+# Run the suite of COMMAND with its arguments in FOLDER, logging to LOG, and
+# return pass, fail or crash with the suite's counts. A suite run with
+# -match or -skip skips the tests it leaves out, so only there are skipped
+# tests no failure.
 proc run_suite {folder command log} {
     global env
     set suite [file join $folder tests [lindex $command 0]]
@@ -81,16 +88,17 @@ proc run_suite {folder command log} {
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip failed]} {
         return [list crash "stopped without a summary"]
     }
-    if {$failed || $skip} {
+    set filtered [expr {"-match" in $command || "-skip" in $command}]
+    if {$failed || ($skip && !$filtered)} {
         return [list fail "$failed failed, $skip skipped of $total"]
     }
     if {$status} {
         return [list crash "exited with an error after its summary"]
     }
-    if {!$total} {
+    if {!$pass} {
         return [list crash "ran no test"]
     }
-    return [list pass "$total passed"]
+    return [list pass "$pass passed"]
 }
 
 # Mutants listed as survivors in PATH

@@ -65,6 +65,11 @@ test mutants-1.6 {a mutant that stops its suite before the summary is killed} -b
     list [lindex $result 0] [regexp {toy_crash killed by toy.test \(stopped without a summary\)} [lindex $result 1]]
 } -result {0 1}
 
+test mutants-1.7 {tests left out by -match are no failure, and the mutant is still killed} -body {
+    set result [runner {} toy_matched]
+    list [lindex $result 0] [regexp {toy_matched killed by toy.test -match toy-1 \(1 failed, 1 skipped of 2\)} [lindex $result 1]]
+} -result {0 1}
+
 test mutants-2.1 {a patch that does not apply fails} -body {
     set result [runner {} toy_stale]
     list [lindex $result 0] [regexp {toy_stale does not apply} [lindex $result 1]]
@@ -86,6 +91,11 @@ test mutants-2.4 {a suite that the project does not have is no kill} -body {
 test mutants-2.5 {a suite that fails without a mutant can kill nothing} -body {
     last [runner {} toy_baseline_fails]
 } -result {1 {mutants: 1 suites fail on the unchanged copy}}
+
+test mutants-2.9 {a -match that runs no test on the unchanged copy can kill nothing} -body {
+    set result [runner {} toy_match_none]
+    list [lindex $result 0] [regexp {toy.test -match toy-9: crash, ran no test} [lindex $result 1]]
+} -result {1 1}
 
 test mutants-2.6 {a missing patch fails} -body {
     last [runner {} toy_missing]

@@ -10,4 +10,8 @@ test toy-1 {add sums two numbers} -body {
     add 2 3
 } -result 5
 
+test toy-2 {add keeps a zero sum} -body {
+    add 0 0
+} -result 0
+
 cleanupTests
