@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench test unit signoff agreement pending clean
+.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench test unit mutants signoff agreement pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -100,12 +100,13 @@ testbench:
 access: $(LEFS) lef/snarl_site.lef
 	tclsh block/access_run.tcl --jobs 2
 
-# Unit tests, pin access, the block's testbench, the filler's bench with its
-# wells tied, sign-off and the tables against sign-off's ngspice, each run
-# whatever the others give
+# Unit tests, the planted mutants, pin access, the block's testbench, the
+# filler's bench with its wells tied, sign-off and the tables against
+# sign-off's ngspice, each run whatever the others give
 test: netlists layouts characterise demo block
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	tclsh tests/mutants.tcl || status=1; \
 	$(MAKE) --no-print-directory access || status=1; \
 	tclsh block/testbench.tcl || status=1; \
 	tclsh benches/wells.tcl || status=1; \
@@ -116,6 +117,10 @@ test: netlists layouts characterise demo block
 
 unit: netlists layouts characterise
 	tclsh tests/all.tcl
+
+# Every planted mutant of gen/ and char/ on a copy of its own under build/mutants
+mutants: netlists layouts characterise
+	tclsh tests/mutants.tcl
 
 signoff: netlists layouts characterise demo block
 	signoff run signoff/snarl.toml

@@ -394,8 +394,8 @@ snarl__a21oi_1, capacitance of B1  Cox L W of its two gates plus its wire       
 Cox comes from the kit's toxe of 4.148 nm. For B1 the hand value is 2.04 fF
 and the library gives 2.04 fF at tt_025C_1v80.
 
-The same suite runs the command on a scratch project under
-``build/test/char``, from another folder. The project holds a copy of
+``tests/command.test`` runs the command on a scratch project under
+``build/test/command``, from another folder. The project holds a copy of
 ``char/`` and ``gen/`` with the cells of ``tests/cases/char_cells.tcl``, a
 drawn inverter, a tap and an inverter that is not drawn, and the switch
 inverter stands in for the extracted netlist of ``snarl__inv_1``.

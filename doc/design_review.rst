@@ -7,8 +7,12 @@ the review of the first plan, case 11 from the second review of the plan, and
 cases 12 to 20 from building the first cells, the generator and the
 characteriser, cases 21 to 24 from a review of the central cells after
 they landed, with the facts of a trial place-and-route, and cases 25 to 29
-from building the first routed block with its tie and filler cells. A case that no test
-or run covers yet says so.
+from building the first routed block with its tie and filler cells, and
+cases 30 to 38 from a trial of the generator and the characteriser with 38 bad
+or edge inputs and 30 single-token mutations of ``gen/`` and ``char/``. A case
+that no test or run covers yet says so. For cases 30 to 37, the tests named
+were also run on the code of commit d5c2570, before the repair, where each
+case's first test failed or hung, except where the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +275,80 @@ or run covers yet says so.
      - An exhaustive testbench runs the netlist against a behavioural model
        over all 131,328 vectors.
      - The fault ``demo_wrong_connection`` in sign-off's faults check.
+   * - 30
+     - ``tclsh char/characterise.tcl CELL`` rewrote both libraries with only
+       the named cells and exited 0, so ``make views`` would commit a library
+       of one cell.
+     - serious: cells lost from the committed library
+     - Each run writes one Liberty fragment per cell and corner under
+       ``build/lib/cells`` and merges the fragments of every drawn cell. A
+       missing fragment, or one made on another grid, at other conditions or
+       from another extracted netlist, stops the run with the command to run.
+     - ``tests/command.test`` command-1.1 and 1.4 to 1.8, ``tests/char.test``
+       char-11.1 to 11.8.
+   * - 31
+     - The characteriser wrote both libraries before it checked the typical
+       corner and read the logic models, so a failed run left ``build/lib``
+       rewritten and ``build/verilog`` old.
+     - serious: views of two runs mixed
+     - Every input and output path is checked before the first simulation,
+       and every fragment, library and model of a run is written in one call
+       that writes all or none.
+     - command-1.9 and 1.10.
+   * - 32
+     - A failed rename in ``gen/generate.tcl`` left some new schematics, some
+       old ones and a stray temporary file.
+     - moderate: a half-written schematics folder
+     - Every output is staged first and the old files are kept until the
+       last rename, then put back on a failure.
+     - ``tests/generator.test`` write-1.1 (a planted failure of the third
+       rename, applied only in the test) and write-2.4 to 3.7.
+   * - 33
+     - A copy of the characteriser without its change to the project root
+       wrote ``build/lib`` under the folder it was run from.
+     - moderate: views written outside the project
+     - The commands write only under the project root or ``--out``. The
+       code before the repair already did, so these tests pass on it and
+       guard against the fault coming back.
+     - command-1.3, generator place-1.1 to 1.3, and the mutants
+       ``characterise_no_cd``, ``export_staging_kept`` and
+       ``export_staging_elsewhere``.
+   * - 34
+     - The generator accepted a cell described twice, a supply name as an
+       input, an input named twice and a constant stage, and
+       ``gen/switchcraft.tcl 'x*!x'`` proved a constant network.
+     - serious: a gate on a supply, or a cell silently replaced
+     - Each is refused with the cell and the fault.
+     - refuse-1.1 to 1.7, 2.1 to 2.5, 3.1, 3.2, 3.4 to 3.6.
+   * - 35
+     - The constant ``0`` in an expression got "unexpected character".
+     - minor: a misleading message
+     - "constants are not accepted" with its position.
+     - refuse-1.8, 1.9, 3.3.
+   * - 36
+     - A folder given to ``--network``, an ``--out`` on or under a file, and
+       ``build/lib`` as a file ended in a Tcl stack trace, the last after
+       every simulation.
+     - moderate: a lost run and an unreadable error
+     - One-line messages, and the output paths are checked before the first
+       simulation.
+     - path-1.1 to 1.9, command-1.11 and 1.12.
+   * - 37
+     - Three mutants made the walk and the proof loop without end.
+     - moderate: a hung build
+     - Every search loop carries a bound by count, and its error names the
+       cell. The bounds of ``route`` cannot be reached by correct code and no
+       test or mutant reaches them.
+     - ``tests/arcs.test`` walk-6.1 and 5.11, proof-4.6 to 4.9, map-1.11 and 1.12,
+       bound-1.1 to 1.3, dual-5.2 and 5.3, and the mutants
+       ``walk_pending_hang``, ``walk_count_hang`` and ``proof_mask_hang``.
+   * - 38
+     - 10 of the 30 mutants survived every test.
+     - moderate: untested code
+     - Each survivor, and each mutant of case 37, is a patch under
+       ``tests/mutants`` that ``tests/mutants.tcl`` applies to a copy of the
+       project, and each is now killed by the suite that its patch names.
+       ``tests/mutants.tcl`` has no time limit, so a mutant that made a
+       suite loop without a count bound would hang the run.
+     - ``make test`` runs ``tests/mutants.tcl``. ``tests/mutants.test``
+       covers the runner on a toy project.

@@ -89,7 +89,8 @@ freshly generated ones.
 ## Testing
 
 `make test` runs the tcltest suites in `tests/`, whose last line reads
-`N passed, N failed`, then the pin-access test, which closes with a count of
+`N passed, N failed`, then `tclsh tests/mutants.tcl` (also `make mutants`),
+then the pin-access test, which closes with a count of
 the cells and orientations that passed and failed, then the block's
 testbench, then the filler's rail bench with its wells tied
 (`tclsh benches/wells.tcl`), then `signoff run signoff/snarl.toml`, whose
@@ -97,10 +98,19 @@ routed check judges the block, then
 `tclsh char/agreement.tcl build/signoff/snarl/report.json`, which fails when a
 Liberty delay or slew lies below sign-off's ngspice figure by more than 1% and
 1 ps, and then prints the open items of `signoff/pending`. It builds the
-block first, and fails when the block flow, the unit tests, the pin-access
+block first, and fails when the block flow, the unit tests, the mutants, the pin-access
 test, the testbench, the rail bench, sign-off or the agreement reader fails. CI
 runs `.ci/run`, which installs the Debian packages it needs and runs
 `make test`.
+
+Each patch in `tests/mutants/` is one deliberate single-token bug in `gen/`
+or `char/`, and its header names the suite that must catch it.
+`tests/mutants.tcl` applies each to a copy of the project under
+`build/mutants/` and runs that suite, which must fail. A mutant that no test
+catches fails the run unless `signoff/pending` lists it as a `mutant:` row,
+and a listed mutant that is caught fails the run until its row is removed.
+The runner has no time limit, so every search loop in `gen/` and `char/`
+carries a bound by count instead.
 
 | run of `.ci/run` on a clean clone | wall time | verdict |
 |---|---|---|
