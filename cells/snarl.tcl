@@ -16,15 +16,15 @@
 
 namespace eval snarl {
     variable cells [dict create]
-    variable described {}
     variable supplies {VGND VNB VPB VPWR}
     variable length 0.15
 
-    # Keep every name given, so that a loader can refuse a cell described twice
+    # Refuse a name given twice, which would replace the first description
     proc cell {name args} {
         variable cells
-        variable described
-        lappend described $name
+        if {[dict exists $cells $name]} {
+            error "cell $name is described twice"
+        }
         set record [dict create inputs {} outputs {} function {} stages {} \
             hd {} sites 0 status planned row 1 central 0 note {}]
         foreach {key value} $args {

@@ -299,6 +299,10 @@ a stage whose pull-down is constant         ``the pull-down A&!A is constant, 0 
 ``--cells`` that is a folder or unreadable  ``cannot read cell description FILE``
 ==========================================  ==========================================
 
+The refusal of a cell described twice is made by ``snarl::cell`` in
+``cells/snarl.tcl`` itself, so the characteriser and the block scripts, which
+source the description directly, refuse it too.
+
 A stage whose whole pull-down is ``0`` or ``1`` is a tie stage, as the Tie
 stages section describes, and is not refused. ``switchcraft.tcl`` refuses a
 constant function too, given as an expression or as the function of a network

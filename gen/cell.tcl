@@ -19,18 +19,8 @@ proc snarl::gen::load {{path {}}} {
     if {![file readable $path]} {
         error "cannot read cell description $path"
     }
-    set ::snarl::described {}
     if {[catch {uplevel #0 [list source $path]} message]} {
         error "cell description [display $path]: $message"
-    }
-
-    # Find names given twice
-    set seen [dict create]
-    foreach name $::snarl::described {
-        if {[dict exists $seen $name]} {
-            error "cell description [display $path]: cell $name is described twice"
-        }
-        dict set seen $name 1
     }
     set cellsFile [file normalize $path]
     return $cellsFile
