@@ -37,14 +37,19 @@ proc copy_project {root folder} {
     }
 }
 
-# Header of a patch: its name and the suite with arguments that must kill it
-proc read_patch {path} {
+proc read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Header of a patch: its name and the suite with arguments that must kill it
+proc read_patch {path} {
+    set text [read_text $path]
     set name [file rootname [file tail $path]]
     if {![regexp -nocase {^deliberate test bug} [string trimleft $text]]} {
         error "$name: the patch does not start by saying that it is a deliberate test bug"
@@ -82,9 +87,7 @@ proc run_suite {folder command log} {
     } message]
     unset env(TMPDIR)
     array set env $saved
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [read_text $log]
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip failed]} {
         return [list crash "stopped without a summary"]
     }
@@ -103,12 +106,7 @@ proc run_suite {folder command log} {
 
 # Mutants listed as survivors in PATH
 proc listed_mutants {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set names {}
     foreach line [split $text \n] {
         if {[regexp {^mutant:(\S+)\s+listed miss: \S} $line -> name]} {
