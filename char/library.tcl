@@ -100,21 +100,6 @@ proc snarl::char::readFragment {cell corner slewList loadList source} {
     return [lrange $lines 1 end]
 }
 
-# Check that PATH can be written: it is no folder, and the nearest folder
-# above it that exists is a folder
-proc snarl::char::writable {path} {
-    if {[file isdirectory $path]} {
-        error "cannot write $path: it is a folder"
-    }
-    set folder [file dirname $path]
-    while {![file exists $folder] && [file dirname $folder] ne $folder} {
-        set folder [file dirname $folder]
-    }
-    if {[file exists $folder] && ![file isdirectory $folder]} {
-        error "cannot write $path: $folder is not a folder"
-    }
-}
-
 # Check every input of a run that characterises CELLS, in the order of
 # order, and every path that it writes, before the first simulation.
 # Returns the corners, the netlist and its source for each drawn cell,
@@ -181,7 +166,7 @@ proc snarl::char::prepare {cells} {
         lappend paths [file join build verilog $cell.v]
     }
     foreach path $paths {
-        writable $path
+        snarl::gen::check_path $path
     }
 
     # Take every other drawn cell from its fragment, and name every cell

@@ -38,19 +38,7 @@ proc snarl::gen::write_files {files} {
     # Check every path and find the folders to make
     set missing {}
     foreach path $paths {
-        if {[file isdirectory $path]} {
-            error "cannot write $path: it is a folder"
-        }
-        set folder [file dirname $path]
-        set above {}
-        while {![file exists $folder]} {
-            set above [linsert $above 0 $folder]
-            set folder [file dirname $folder]
-        }
-        if {![file isdirectory $folder]} {
-            error "cannot write $path: $folder is not a folder"
-        }
-        foreach folder $above {
+        foreach folder [check_path $path] {
             if {$folder ni $missing} { lappend missing $folder }
         }
     }
@@ -123,6 +111,25 @@ proc snarl::gen::write_files {files} {
         error "wrote every file, but cannot remove the old copy [join $kept {, }]"
     }
     return $paths
+}
+
+# Check that PATH can be written: it is no folder, and the nearest folder
+# above it that exists is a folder. Returns the folders to make, outermost
+# first.
+proc snarl::gen::check_path {path} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path: it is a folder"
+    }
+    set folder [file dirname $path]
+    set above {}
+    while {![file exists $folder] && [file dirname $folder] ne $folder} {
+        set above [linsert $above 0 $folder]
+        set folder [file dirname $folder]
+    }
+    if {![file isdirectory $folder]} {
+        error "cannot write $path: $folder is not a folder"
+    }
+    return $above
 }
 
 # Check that FOLDER is a folder or can be made as one: neither it nor any

@@ -717,16 +717,16 @@ test char-11.8 {the netlist of a fragment is named with the checksum of its text
 
 # Paths to write
 test char-12.1 {a path under folders that do not exist yet can be written} -body {
-    snarl::char::writable [file join $scratch paths one two three.lib]
-} -result {}
+    snarl::gen::check_path [file join $scratch paths one two three.lib]
+} -result [list [file join $scratch paths] [file join $scratch paths one] [file join $scratch paths one two]]
 
 test char-12.2 {a path under a file, or that is a folder, cannot be written} -body {
     file mkdir [file join $scratch paths]
     set file [file join $scratch paths file]
     set channel [open $file w]
     close $channel
-    list [catch {snarl::char::writable [file join $file deeper x.lib]} one] $one \
-        [catch {snarl::char::writable [file join $scratch paths]} two] $two
+    list [catch {snarl::gen::check_path [file join $file deeper x.lib]} one] $one \
+        [catch {snarl::gen::check_path [file join $scratch paths]} two] $two
 } -result [list 1 "cannot write [file join $scratch paths file deeper x.lib]: [file join $scratch paths file] is not a folder" \
     1 "cannot write [file join $scratch paths]: it is a folder"]
 
