@@ -97,6 +97,18 @@ test connected-unreadable {a netlist that does not parse fails the run} -body {
     list [catch {exec openroad -no_init -exit $script 2>@1} output] [string match *linked* $output]
 } -result {1 0}
 
+test connected-undriven-output {an output port that nothing drives is named} -body {
+    connection_faults block_undriven_output.v
+} -result {{fault: output port z is on net z, which has no driver} {check: block: 1 connection faults in top}}
+
+test connected-dangling-output {an output port left off its gate, which drives a dangling wire, is named} -body {
+    connection_faults block_dangling_output.v
+} -result {{fault: output port y is on net y, which has no driver} {check: block: 1 connection faults in top}}
+
+test connected-unloaded-input {an input port that reaches no gate is named} -body {
+    connection_faults block_unloaded_input.v
+} -result {{fault: input port d is on net d, which has no load} {check: block: 1 connection faults in top}}
+
 # Netlist generator
 test demo-committed {the committed netlist is the generator's output} -body {
     set path [file join $::scratch snarl_demo.v]
