@@ -1,4 +1,79 @@
-# Input connections of a block
+# Netlist checks of a block
+
+# Read the netlist and link the design. The Verilog reader renames an
+# instance whose name is taken instead of refusing it, so any warning of the
+# reader stops the run.
+proc block_read_netlist {netlist design} {
+    if {![file isfile $netlist]} {
+        error "block: no netlist at $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    # Find the design's module, comments left out
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all -line {//.*$} $text "" text
+    set modules {}
+    foreach {match name} [regexp -all -inline {\mmodule\s+([A-Za-z_][A-Za-z0-9_$]*)} $text] {
+        lappend modules $name
+    }
+    if {$design ni $modules} {
+        error "block: netlist $netlist holds no module named $design (modules found: [expr {[llength $modules] ? [join $modules {, }] : {none}}])"
+    }
+
+    # Read with the reader's messages caught
+    utl::redirectStringBegin
+    set failed [catch {read_verilog $netlist} message]
+    set output [utl::redirectStringEnd]
+    puts -nonewline $output
+    if {$failed} {
+        error "block: cannot read netlist $netlist: $message"
+    }
+    set faults {}
+    foreach line [split $output \n] {
+        if {[regexp {instance name (\S+) duplicated} $line -> instance]} {
+            lappend faults "block: netlist $netlist names instance $instance twice"
+        } elseif {[regexp {^\[(WARNING|ERROR|CRITICAL)} $line]} {
+            lappend faults "block: reading netlist $netlist gave $line"
+        }
+    }
+    if {[llength $faults]} {
+        error [join $faults \n]
+    }
+
+    if {[catch {link_design $design} message]} {
+        error "block: cannot link design $design of netlist $netlist ($message)"
+    }
+}
+
+# Return one message for each master of the block's instances that has no
+# cell in the Liberty read, without which timing skips its arcs
+proc block_liberty_faults {block} {
+    set counts {}
+    foreach instance [$block getInsts] {
+        dict incr counts [[$instance getMaster] getName]
+    }
+    set faults {}
+    foreach master [lsort [dict keys $counts]] {
+        if {[sta::find_liberty_cell $master] eq "NULL"} {
+            lappend faults "master $master of [dict get $counts $master] instances has no Liberty cell"
+        }
+    }
+    return $faults
+}
+
+# Stop on any master with no Liberty cell
+proc block_check_liberty {block} {
+    set faults [block_liberty_faults $block]
+    foreach fault $faults {
+        puts "block: $fault"
+    }
+    if {[llength $faults]} {
+        error "block: [llength $faults] masters in [$block getName] have no Liberty cell"
+    }
+    puts "block: every master of [llength [$block getInsts]] instances has a Liberty cell"
+}
 
 # Return one message for each input pin that is open or on a net with no
 # driver, for each net with more than one driver, for each output port with

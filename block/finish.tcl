@@ -1,7 +1,9 @@
 # snarl_demo results
 
 source [file join $::env(SNARL_ROOT) block config.tcl]
+source [file join $root block connected.tcl]
 read_step 4_route
+block_check_liberty [ord::get_db_block]
 set folder [file join $build block]
 
 # Write the routed views

@@ -5,9 +5,9 @@ source [file join $root block connected.tcl]
 
 # Read and check the netlist
 read_views
-read_verilog $netlist
-link_design $design
+block_read_netlist $netlist $design
 set block [ord::get_db_block]
+block_check_liberty $block
 block_check_connections $block
 read_sdc $constraints
 

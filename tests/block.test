@@ -56,6 +56,100 @@ proc connection_faults {name} {
     return $lines
 }
 
+# Outcome of the flow's netlist read of one netlist and design
+proc netlist_read {path design} {
+    set script [file join $::scratch netlist.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @ROOT@ $::root @PATH@ $path @DESIGN@ $design] {
+        read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+        read_lef @ROOT@/lef/snarl_site.lef
+        read_lef @ROOT@/build/lef/snarl__inv_1.lef
+        read_lef @ROOT@/build/lef/snarl__a21oi_1.lef
+        source @ROOT@/block/connected.tcl
+        if {[catch {block_read_netlist {@PATH@} @DESIGN@} message]} {
+            foreach line [split $message \n] {
+                puts "check: $line"
+            }
+        } else {
+            puts "check: read [llength [[ord::get_db_block] getInsts]] instances"
+        }
+    }]
+    close $channel
+    set output [exec openroad -no_init -exit $script 2>@1]
+    return [lsearch -all -inline -regexp [split $output \n] {^check: }]
+}
+
+# Copy of the typical Liberty without the groups of the cells named
+proc liberty_without {name cells} {
+    set text [read_file [file join $::root build lib snarl__tt_025C_1v80.lib]]
+    foreach cell $cells {
+        set start [string first "cell (\"$cell\")" $text]
+        if {$start < 0} {
+            error "the Liberty has no cell $cell"
+        }
+        set depth 0
+        for {set index [string first "\{" $text $start]} {$index < [string length $text]} {incr index} {
+            switch -- [string index $text $index] {
+                "\{" { incr depth }
+                "\}" { if {[incr depth -1] == 0} break }
+            }
+        }
+        set text [string replace $text $start $index]
+    }
+    set path [file join $::scratch $name.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Faults that the flow's Liberty check finds in one netlist with one Liberty
+proc liberty_faults {name liberty} {
+    set script [file join $::scratch liberty.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @ROOT@ $::root @CASE@ [case $name] @LIBERTY@ $liberty] {
+        read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+        read_lef @ROOT@/lef/snarl_site.lef
+        read_lef @ROOT@/build/lef/snarl__inv_1.lef
+        read_lef @ROOT@/build/lef/snarl__a21oi_1.lef
+        read_liberty {@LIBERTY@}
+        source @ROOT@/block/connected.tcl
+        block_read_netlist {@CASE@} top
+        foreach fault [block_liberty_faults [ord::get_db_block]] {
+            puts "fault: $fault"
+        }
+        if {[catch {block_check_liberty [ord::get_db_block]} message]} {
+            puts "check: $message"
+        } else {
+            puts "check: passed"
+        }
+    }]
+    close $channel
+    set output [exec openroad -no_init -exit $script 2>@1]
+    return [lsearch -all -inline -regexp [split $output \n] {^(fault|check): }]
+}
+
+# A build folder of its own for one flow run, with copies of the cell views
+proc flow_build {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach view {lef lib gds} {
+        file copy [file join $::root build $view] [file join $folder $view]
+    }
+    return $folder
+}
+
+# Exit status and output of the flow on a build folder, with variables set
+proc flow_run {build args} {
+    set status [catch {
+        exec env SNARL_BUILD=$build SNARL_BLOCK=[file join $build block] {*}$args \
+            [info nameofexecutable] [file join $::root block flow.tcl] 2>@1
+    } output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [list $status $output]
+}
+
 # Connection check
 test connected-clean {a netlist with every input driven passes} -body {
     connection_faults block_clean.v
@@ -108,6 +202,57 @@ test connected-dangling-output {an output port left off its gate, which drives a
 test connected-unloaded-input {an input port that reaches no gate is named} -body {
     connection_faults block_unloaded_input.v
 } -result {{fault: input port d is on net d, which has no load} {check: block: 1 connection faults in top}}
+
+# Netlist read
+test netlist-clean {a netlist with distinct instance names is read and linked} -body {
+    netlist_read [case block_clean.v] top
+} -result {{check: read 2 instances}}
+
+test netlist-duplicate {an instance name given twice is refused and named} -body {
+    netlist_read [case block_duplicate.v] top
+} -result [list "check: block: netlist [case block_duplicate.v] names instance bit0_sum twice"]
+
+test netlist-module {a netlist without the design's module names the file and the design} -body {
+    netlist_read [case block_clean.v] snarl_demo
+} -result [list "check: block: netlist [case block_clean.v] holds no module named snarl_demo (modules found: top)"]
+
+test netlist-commented-module {a module named only in a comment is no module} -body {
+    set path [file join $::scratch commented.v]
+    set channel [open $path w]
+    puts $channel "// module snarl_demo (a);\n[read_file [case block_clean.v]]"
+    close $channel
+    netlist_read $path snarl_demo
+} -result [list "check: block: netlist [file join $::scratch commented.v] holds no module named snarl_demo (modules found: top)"]
+
+test netlist-missing {a missing netlist is named} -body {
+    netlist_read [file join $::scratch none.v] top
+} -result [list "check: block: no netlist at [file join $::scratch none.v]"]
+
+# Liberty check
+test liberty-clean {every master with a Liberty cell passes} -body {
+    liberty_faults block_clean.v [file join $::root build lib snarl__tt_025C_1v80.lib]
+} -result {{check: passed}}
+
+test liberty-no-a21oi {a master that the Liberty lacks is named} -body {
+    liberty_faults block_clean.v [liberty_without no_a21oi snarl__a21oi_1]
+} -result {{fault: master snarl__a21oi_1 of 1 instances has no Liberty cell} {check: block: 1 masters in top have no Liberty cell}}
+
+test liberty-no-inv {the other master that the Liberty lacks is named} -body {
+    liberty_faults block_clean.v [liberty_without no_inv snarl__inv_1]
+} -result {{fault: master snarl__inv_1 of 1 instances has no Liberty cell} {check: block: 1 masters in top have no Liberty cell}}
+
+test liberty-no-two {every master that the Liberty lacks is named} -body {
+    liberty_faults block_two_drivers.v [liberty_without no_two {snarl__inv_1 snarl__a21oi_1}]
+} -result {{fault: master snarl__a21oi_1 of 1 instances has no Liberty cell} {fault: master snarl__inv_1 of 2 instances has no Liberty cell} {check: block: 2 masters in top have no Liberty cell}}
+
+# Flow refusals
+test flow-liberty {a Liberty without maj3i_1 stops the flow in the floorplan step, naming the master} -body {
+    set build [flow_build liberty]
+    file copy -force [liberty_without no_maj3i snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
+    lassign [flow_run $build] status output
+    list $status [regexp -line {^block: master snarl__maj3i_1 of 16 instances has no Liberty cell$} $output] \
+        [regexp -line {^block: step floorplan failed } $output]
+} -result {1 1 1}
 
 # Netlist generator
 test demo-committed {the committed netlist is the generator's output} -body {
