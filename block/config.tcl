@@ -1,12 +1,13 @@
 # snarl_demo flow settings
 
-foreach name {SNARL_ROOT SNARL_BUILD PDK_ROOT} {
+foreach name {SNARL_ROOT SNARL_BUILD SNARL_BLOCK PDK_ROOT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "block: $name is not set"
     }
 }
 set root $::env(SNARL_ROOT)
 set build $::env(SNARL_BUILD)
+set folder $::env(SNARL_BLOCK)
 set kit [file join $::env(PDK_ROOT) sky130A]
 set_thread_count 1
 
@@ -54,14 +55,14 @@ proc read_views {} {
 
 # Read a checkpoint of an earlier step
 proc read_step {name} {
-    global build liberty
-    read_db [file join $build block $name.odb]
+    global folder liberty
+    read_db [file join $folder $name.odb]
     read_liberty $liberty
 }
 
 # Write a checkpoint
 proc write_step {name} {
-    global build
-    write_db [file join $build block $name.odb]
+    global folder
+    write_db [file join $folder $name.odb]
     puts "block: wrote $name.odb"
 }

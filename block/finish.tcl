@@ -4,7 +4,6 @@ source [file join $::env(SNARL_ROOT) block config.tcl]
 source [file join $root block connected.tcl]
 read_step 4_route
 block_check_liberty [ord::get_db_block]
-set folder [file join $build block]
 
 # Write the routed views
 write_def [file join $folder $design.def]
@@ -24,11 +23,15 @@ if {$antennas != 0} {
 
 # Worst port-to-port delay at tt, with parasitics extracted from the routes
 if {![info exists ::env(FLOW_HOME)]} {
-    error "block: FLOW_HOME is not set; it holds the sky130hd extraction rules"
+    error "block: FLOW_HOME is not set, and it holds the sky130hd extraction rules"
+}
+set rules [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+if {![file readable $rules]} {
+    error "block: FLOW_HOME is $::env(FLOW_HOME), which holds no platforms/sky130hd/rcx_patterns.rules"
 }
 read_sdc $constraints
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+extract_parasitics -ext_model_file $rules
 set spef [file join $folder $design.spef]
 write_spef $spef
 read_spef $spef

@@ -2,28 +2,36 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [expr {[info exists env(SNARL_BUILD)] ? [file normalize $env(SNARL_BUILD)] : [file join $root build]}]
-set folder [file join $build block]
+set folder [expr {[info exists env(SNARL_BLOCK)] && $env(SNARL_BLOCK) ne ""
+    ? [file normalize $env(SNARL_BLOCK)] : [file join $build block]}]
+
+proc fail {message} {
+    puts "block: $message"
+    exit 1
+}
 
 # Check the tools and the kit before any step
 foreach tool {openroad magic} {
     if {[auto_execok $tool] eq ""} {
-        puts "block: $tool is not installed"
-        exit 1
+        fail "$tool is not installed"
     }
 }
 foreach name {PDK_ROOT FLOW_HOME} {
     if {![info exists env($name)] || $env($name) eq ""} {
-        puts "block: $name is not set"
-        exit 1
+        fail "$name is not set"
     }
 }
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 if {![file readable $magicrc]} {
-    puts "block: PDK_ROOT is $env(PDK_ROOT), which holds no sky130A"
-    exit 1
+    fail "PDK_ROOT is $env(PDK_ROOT), which holds no sky130A"
+}
+set rules [file join $env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+if {![file readable $rules]} {
+    fail "FLOW_HOME is $env(FLOW_HOME), which holds no platforms/sky130hd/rcx_patterns.rules for the extraction"
 }
 
-# Steps, each run in the block folder with a log of its own
+# Steps, each run in a fresh folder with a log of its own. The last good
+# block stays in place until every step has passed.
 set steps {
     floorplan {openroad -no_init -exit}
     power {openroad -no_init -exit}
@@ -32,31 +40,48 @@ set steps {
     finish {openroad -no_init -exit}
     stream {magic -dnull -noconsole -rcfile MAGICRC}
 }
-file delete -force $folder
-file mkdir $folder
-cd $folder
+set run $folder.new
+file delete -force $run
+file mkdir $run
+cd $run
 set env(SNARL_ROOT) $root
 set env(SNARL_BUILD) $build
+set env(SNARL_BLOCK) $run
 foreach {step command} $steps {
     set command [string map [list MAGICRC $magicrc] $command]
     set script [file join $root block $step.tcl]
-    set log [file join $folder $step.log]
+    set log [file join $run $step.log]
     puts "block: $step"
     flush stdout
     set start [clock milliseconds]
-    set failed [catch {exec {*}$command $script < /dev/null > $log 2>@1} message]
+    set failed [catch {exec {*}$command $script < /dev/null > $log 2>@1} message options]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {$failed || ![regexp -line {^(block|stream): wrote } $text]} {
+
+    # Judge the step by its exit status and its closing line
+    set faults {}
+    if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        lappend faults "[lindex $command 0] exited with status [lindex [dict get $options -errorcode] 2]"
+    } elseif {$failed} {
+        lappend faults $message
+    } elseif {![regexp -line {^(block|stream): wrote } $text]} {
+        lappend faults "the log has no line that names what the step wrote"
+    }
+    if {[llength $faults]} {
         puts [join [lrange [split [string trimright $text] \n] end-19 end] \n]
-        if {$failed} {
-            puts "block: $message"
+        foreach fault $faults {
+            puts "block: $fault"
         }
-        puts "block: step $step failed after $seconds s, see $log"
-        exit 1
+        fail "step $step failed after $seconds s, see $log"
     }
     puts [format "block: %s done in %.1f s" $step $seconds]
 }
+
+# Replace the last good block
+cd [file dirname $run]
+file delete -force $folder
+file rename $run $folder
+puts "block: results in $folder"
 puts "block: finished"

@@ -6,7 +6,7 @@ read_step 3_place
 # Route signals on met1 to met4
 set_routing_layers -signal met1-met4
 global_route -verbose
-set report [file join $build block route_drc.rpt]
+set report [file join $folder route_drc.rpt]
 detailed_route -output_drc $report -verbose 1
 
 # Stop on any violation the router left

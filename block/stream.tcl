@@ -1,11 +1,12 @@
 # snarl_demo GDS
 
-foreach name {SNARL_ROOT SNARL_BUILD PDK_ROOT} {
+foreach name {SNARL_ROOT SNARL_BUILD SNARL_BLOCK PDK_ROOT} {
     if {![info exists ::env($name)]} {
         error "stream: $name is not set"
     }
 }
 set build $::env(SNARL_BUILD)
+set folder $::env(SNARL_BLOCK)
 set design snarl_demo
 drc off
 
@@ -19,9 +20,9 @@ foreach cell $cells {
 lef read [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 
 # Place the cells and the routes of the DEF
-def read [file join $build block $design.def]
+def read [file join $folder $design.def]
 load $design
 select top cell
-gds write [file join $build block $design.gds]
+gds write [file join $folder $design.gds]
 puts "stream: wrote $design.gds"
 quit -noprompt

@@ -254,6 +254,24 @@ test flow-liberty {a Liberty without maj3i_1 stops the flow in the floorplan ste
         [regexp -line {^block: step floorplan failed } $output]
 } -result {1 1 1}
 
+test flow-keeps-block {a failed run leaves the last good block in place} -body {
+    set build [flow_build kept]
+    file mkdir [file join $build block]
+    set channel [open [file join $build block snarl_demo.def] w]
+    puts $channel "last good block"
+    close $channel
+    file copy -force [liberty_without no_maj3i_kept snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
+    lassign [flow_run $build] status output
+    list $status [read_file [file join $build block snarl_demo.def]] [file exists [file join $build block.new floorplan.log]]
+} -result [list 1 "last good block\n" 1]
+
+test flow-flow-home {a FLOW_HOME without the extraction rules stops the flow before any step, naming FLOW_HOME} -body {
+    set build [flow_build flowhome]
+    set flowHome [file join $::scratch nokit]
+    lassign [flow_run $build FLOW_HOME=$flowHome] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 1 "block: FLOW_HOME is $::scratch/nokit, which holds no platforms/sky130hd/rcx_patterns.rules for the extraction"]
+
 # Netlist generator
 test demo-committed {the committed netlist is the generator's output} -body {
     set path [file join $::scratch snarl_demo.v]
