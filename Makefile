@@ -78,7 +78,7 @@ $(BUILD)/demo/snarl_demo.v: block/demo.tcl cells/snarl.tcl
 
 # Demonstration block placed and routed, then streamed to GDS, from the
 # committed netlist and every drawn cell
-BLOCK_FLOW := $(addprefix block/,flow.tcl config.tcl connected.tcl floorplan.tcl \
+BLOCK_FLOW := $(addprefix block/,flow.tcl config.tcl connected.tcl gds.tcl floorplan.tcl \
 	power.tcl place.tcl route.tcl finish.tcl stream.tcl snarl_demo.sdc)
 block: $(BUILD)/block/snarl_demo.gds
 

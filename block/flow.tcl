@@ -4,6 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set build [expr {[info exists env(SNARL_BUILD)] ? [file normalize $env(SNARL_BUILD)] : [file join $root build]}]
 set folder [expr {[info exists env(SNARL_BLOCK)] && $env(SNARL_BLOCK) ne ""
     ? [file normalize $env(SNARL_BLOCK)] : [file join $build block]}]
+set design snarl_demo
+source [file join $root block gds.tcl]
 
 proc fail {message} {
     puts "block: $message"
@@ -28,6 +30,22 @@ if {![file readable $magicrc]} {
 set rules [file join $env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
 if {![file readable $rules]} {
     fail "FLOW_HOME is $env(FLOW_HOME), which holds no platforms/sky130hd/rcx_patterns.rules for the extraction"
+}
+
+# Check the views of every drawn cell
+set cells [exec tclsh [file join $root cells snarl.tcl] drawn]
+foreach cell $cells {
+    set lef [file join $build lef $cell.lef]
+    if {![file readable $lef]} {
+        fail "no LEF of $cell at $lef"
+    }
+    if {[catch {gds::check_cell $cell [file join $build gds $cell.gds]} message]} {
+        fail "GDS of $cell: $message"
+    }
+}
+set liberty [file join $build lib snarl__tt_025C_1v80.lib]
+if {![file readable $liberty]} {
+    fail "no Liberty at $liberty"
 }
 
 # Steps, each run in a fresh folder with a log of its own. The last good
@@ -60,7 +78,8 @@ foreach {step command} $steps {
     set text [read $channel]
     close $channel
 
-    # Judge the step by its exit status and its closing line
+    # Judge the step by its exit status, its closing line and, for the
+    # stream, its log and its GDS
     set faults {}
     if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         lappend faults "[lindex $command 0] exited with status [lindex [dict get $options -errorcode] 2]"
@@ -68,6 +87,9 @@ foreach {step command} $steps {
         lappend faults $message
     } elseif {![regexp -line {^(block|stream): wrote } $text]} {
         lappend faults "the log has no line that names what the step wrote"
+    }
+    if {$step eq "stream"} {
+        lappend faults {*}[gds::stream_faults $text $cells $build $run $design]
     }
     if {[llength $faults]} {
         puts [join [lrange [split [string trimright $text] \n] end-19 end] \n]

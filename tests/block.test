@@ -1,4 +1,4 @@
-# Demonstration block: netlist, connections and testbench verdicts
+# Demonstration block: netlist, flow checks and testbench verdicts
 
 package require tcltest
 namespace import tcltest::*
@@ -8,6 +8,7 @@ set testsDirectory [file dirname [file normalize [info script]]]
 set root [file dirname $testsDirectory]
 source [file join $root block testbench.tcl]
 source [file join $root block demo.tcl]
+source [file join $root block gds.tcl]
 
 set scratch [file join $root build test block]
 file delete -force $scratch
@@ -22,6 +23,13 @@ proc read_file {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc read_binary {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
 }
 
 # Faults that the flow's connection check finds in one netlist
@@ -150,6 +158,57 @@ proc flow_run {build args} {
     return [list $status $output]
 }
 
+# A GDS record and a library of structures, each given with the structures
+# it references
+proc gds_record {type datatype {body ""}} {
+    if {[string length $body] % 2} {
+        append body \0
+    }
+    return [binary format Scc [expr {4 + [string length $body]}] $type $datatype]$body
+}
+
+proc gds_library {structures} {
+    set data [gds_record 0 2 [binary format S 600]]
+    append data [gds_record 1 2 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]]
+    append data [gds_record 2 6 test]
+    append data [gds_record 3 5 [string repeat \0 16]]
+    foreach {name references} $structures {
+        append data [gds_record 5 2 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]]
+        append data [gds_record 6 6 $name]
+        foreach reference $references {
+            append data [gds_record 10 0]
+            append data [gds_record 18 6 $reference]
+            append data [gds_record 16 3 [binary format I2 {0 0}]]
+            append data [gds_record 17 0]
+        }
+        append data [gds_record 7 0]
+    }
+    append data [gds_record 4 0]
+    return $data
+}
+
+proc write_binary {name data} {
+    set path [file join $::scratch $name]
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+    return $path
+}
+
+# A Magic log kept as a case, without its header
+proc stream_log {name} {
+    return [join [lsearch -all -inline -not -glob [split [read_file [case $name]] \n] #*] \n]
+}
+
+# Faults of a log as lines, each with the cell it names
+proc stream_log_faults {text} {
+    set result {}
+    foreach fault [gds::log_faults $text [exec [info nameofexecutable] [file join $::root cells snarl.tcl] drawn]] {
+        lappend result [list [dict get $fault cell] [dict get $fault line]]
+    }
+    return $result
+}
+
 # Connection check
 test connected-clean {a netlist with every input driven passes} -body {
     connection_faults block_clean.v
@@ -245,7 +304,158 @@ test liberty-no-two {every master that the Liberty lacks is named} -body {
     liberty_faults block_two_drivers.v [liberty_without no_two {snarl__inv_1 snarl__a21oi_1}]
 } -result {{fault: master snarl__a21oi_1 of 1 instances has no Liberty cell} {fault: master snarl__inv_1 of 2 instances has no Liberty cell} {check: block: 2 masters in top have no Liberty cell}}
 
-# Flow refusals
+# GDS streams
+test gds-cells {every drawn cell's GDS is whole and holds its cell} -body {
+    set checked 0
+    foreach cell [exec [info nameofexecutable] [file join $::root cells snarl.tcl] drawn] {
+        gds::check_cell $cell [file join $::root build gds $cell.gds]
+        incr checked
+    }
+    expr {$checked > 0}
+} -result 1
+
+test gds-cut {a GDS two bytes short fails} -body {
+    set data [read_binary [file join $::root build gds snarl__inv_1.gds]]
+    set path [write_binary cut.gds [string range $data 0 end-2]]
+    gds::check_cell snarl__inv_1 $path
+} -returnCodes error -result "[file join $::scratch cut.gds] is cut short at byte [expr {[file size [file join $::root build gds snarl__inv_1.gds]] - 4}]"
+
+test gds-half {a GDS cut to half its size fails} -body {
+    set data [read_binary [file join $::root build gds snarl__inv_1.gds]]
+    set path [write_binary half.gds [string range $data 0 [expr {[string length $data] / 2 - 1}]]]
+    gds::check_cell snarl__inv_1 $path
+} -returnCodes error -match glob -result "[file join $::scratch half.gds] is cut short*"
+
+test gds-padded {zero padding after ENDLIB is allowed} -body {
+    set data [read_binary [file join $::root build gds snarl__inv_1.gds]]
+    gds::check_cell snarl__inv_1 [write_binary padded.gds $data\0\0]
+} -result {}
+
+test gds-trailing {data after ENDLIB fails} -body {
+    set data [read_binary [file join $::root build gds snarl__inv_1.gds]]
+    gds::check_cell snarl__inv_1 [write_binary trailing.gds $data\0\1]
+} -returnCodes error -result "[file join $::scratch trailing.gds] holds data after its ENDLIB record"
+
+test gds-other-cell {a GDS that holds another cell fails} -body {
+    gds::check_cell snarl__a21oi_1 [file join $::root build gds snarl__inv_1.gds]
+} -returnCodes error -result "[file join $::root build gds snarl__inv_1.gds] holds no structure snarl__a21oi_1"
+
+test gds-short-record {a record shorter than its header fails} -body {
+    set path [write_binary short.gds [gds_record 0 2 [binary format S 600]][binary format Scc 2 4 0]]
+    gds::contents $path
+} -returnCodes error -result "[file join $::scratch short.gds] has a record of length 2 at byte 6"
+
+test gds-empty {an empty file fails} -body {
+    gds::contents [write_binary empty.gds ""]
+} -returnCodes error -result "[file join $::scratch empty.gds] is cut short: no ENDLIB record"
+
+test gds-missing {a missing GDS fails} -body {
+    gds::contents [file join $::scratch none.gds]
+} -returnCodes error -result "no GDS at [file join $::scratch none.gds]"
+
+test gds-nested {a structure begun inside another fails} -body {
+    set data [gds_library {top {}}]
+    set begin [gds_record 5 2 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]]
+    set index [string first [gds_record 7 0] $data]
+    gds::contents [write_binary nested.gds [string replace $data $index [expr {$index + 3}] $begin]]
+} -returnCodes error -match glob -result "[file join $::scratch nested.gds] begins a structure inside another at byte *"
+
+# Streamed block against its DEF
+set blockDef "COMPONENTS 2 ;\n    - first snarl__inv_1 + PLACED ( 0 0 ) N ;\n    - second snarl__a21oi_1 + PLACED ( 460 0 ) N ;\nEND COMPONENTS\n"
+
+test block-gds-clean {a block GDS that holds the design and every master passes} -body {
+    set path [write_binary block.gds [gds_library {snarl__inv_1 {} snarl__a21oi_1 {} top {snarl__inv_1 snarl__a21oi_1}}]]
+    gds::check_block top $path $blockDef
+} -result {}
+
+test block-gds-no-master {a master of the DEF missing from the GDS is named} -body {
+    set path [write_binary block.gds [gds_library {snarl__a21oi_1 {} top {snarl__a21oi_1}}]]
+    gds::check_block top $path $blockDef
+} -result [list "[file join $::scratch block.gds] holds no structure snarl__inv_1, which the DEF places"]
+
+test block-gds-no-other-master {the other master missing from the GDS is named} -body {
+    set path [write_binary block.gds [gds_library {snarl__inv_1 {} top {snarl__inv_1}}]]
+    gds::check_block top $path $blockDef
+} -result [list "[file join $::scratch block.gds] holds no structure snarl__a21oi_1, which the DEF places"]
+
+test block-gds-no-design {a GDS without the design is named} -body {
+    set path [write_binary block.gds [gds_library {snarl__inv_1 {} snarl__a21oi_1 {}}]]
+    gds::check_block top $path $blockDef
+} -result [list "[file join $::scratch block.gds] holds no structure top"]
+
+test block-gds-dangling {a reference to a structure the GDS lacks is named} -body {
+    set path [write_binary block.gds [gds_library {snarl__inv_1 {} snarl__a21oi_1 {} top {snarl__inv_1 snarl__a21oi_1 snarl__o21ai_1}}]]
+    gds::check_block top $path $blockDef
+} -result [list "[file join $::scratch block.gds] references structure snarl__o21ai_1, which it does not hold"]
+
+test block-def-count {a DEF that lists fewer components than it declares fails} -body {
+    gds::def_masters [string map {"COMPONENTS 2" "COMPONENTS 3"} $blockDef]
+} -returnCodes error -result {the DEF declares 3 components and lists 2}
+
+test block-def-none {a DEF without components fails} -body {
+    gds::def_masters "DESIGN top ;\nEND DESIGN\n"
+} -returnCodes error -result {the DEF has no COMPONENTS section}
+
+# Magic's stream log
+test stream-log-clean {the log of a clean stream has no fault} -body {
+    stream_log_faults [stream_log stream_clean.txt]
+} -result {}
+
+test stream-log-truncated {a cell GDS cut short is named from Magic's read and write errors} -body {
+    stream_log_faults [stream_log stream_truncated.txt]
+} -result {{snarl__inv_1 {Error while reading cell "snarl__inv_1" (byte position 1331): Unexpected EOF.}} {snarl__inv_1 {Calma output error:  Structure end definition not found at GDS file position 1331}} {snarl__inv_1 {Calma output error:  Can't write cell from vendor GDS.  Using magic's internal definition}}}
+
+test stream-log-missing {a missing cell GDS is named from the failed open, the DEF errors and the missing read} -body {
+    set faults [stream_log_faults [stream_log stream_missing.txt]]
+    list [llength $faults] [lsort -unique [lmap fault $faults {lindex $fault 0}]] [lindex $faults 0 1] [lindex $faults end 1]
+} -result {25 {{} snarl__inv_1} {Cannot open build/gds/snarl__inv_1.gds.gds, build/gds/snarl__inv_1.gds.strm or build/gds/snarl__inv_1.gds to read GDS-II stream input.} {no read of snarl__inv_1 in the log}}
+
+test stream-log-cut {a log that stops before its closing line fails} -body {
+    set text [stream_log stream_clean.txt]
+    stream_log_faults [string range $text 0 [string first "stream: wrote" $text]-1]
+} -result {{{} {no closing line, Magic stopped early}}}
+
+test stream-log-def-warning {a DEF warning fails} -body {
+    set text [string map {"DEF read: Processed" "DEF read, Line 40 (Warning): Unknown keyword.\nDEF read: Processed"} [stream_log stream_clean.txt]]
+    stream_log_faults $text
+} -result {{{} {DEF read, Line 40 (Warning): Unknown keyword.}}}
+
+test stream-log-empty {an empty log fails on every cell and the missing lines} -body {
+    llength [stream_log_faults ""]
+} -result [expr {[llength [exec [info nameofexecutable] [file join $::root cells snarl.tcl] drawn]] + 2}]
+
+test stream-faults-truncated {the stream step names the GDS of a cell that Magic could not read} -body {
+    set folder [file join $::scratch stream]
+    file mkdir $folder
+    write_binary stream/top.gds [gds_library {snarl__inv_1 {} snarl__a21oi_1 {} top {snarl__inv_1 snarl__a21oi_1}}]
+    set channel [open [file join $folder top.def] w]
+    puts -nonewline $channel $blockDef
+    close $channel
+    gds::stream_faults [stream_log stream_truncated.txt] [exec [info nameofexecutable] [file join $::root cells snarl.tcl] drawn] build $folder top
+} -result [list \
+    {Magic: Error while reading cell "snarl__inv_1" (byte position 1331): Unexpected EOF.} \
+    {Magic: Calma output error:  Structure end definition not found at GDS file position 1331} \
+    {Magic: Calma output error:  Can't write cell from vendor GDS.  Using magic's internal definition} \
+    "Magic could not read the GDS of snarl__inv_1, [file join build gds snarl__inv_1.gds]"]
+
+# Flow refusals, each before the routed block is touched
+test flow-truncated-gds {a cell GDS cut to half its size stops the flow before any step} -body {
+    set build [flow_build truncated]
+    set path [file join $build gds snarl__inv_1.gds]
+    set data [read_binary $path]
+    write_binary truncated/gds/snarl__inv_1.gds [string range $data 0 [expr {[string length $data] / 2 - 1}]]
+    lassign [flow_run $build] status output
+    list $status [regexp -line "^block: GDS of snarl__inv_1: $path is cut short at byte \\d+$" $output] [regexp -line {^block: floorplan$} $output]
+} -result {1 1 0}
+
+test flow-missing-gds {a missing cell GDS stops the flow before any step} -body {
+    set build [flow_build missing]
+    set path [file join $build gds snarl__inv_1.gds]
+    file delete $path
+    lassign [flow_run $build] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 1 "block: GDS of snarl__inv_1: no GDS at [file join $::scratch missing gds snarl__inv_1.gds]"]
+
 test flow-liberty {a Liberty without maj3i_1 stops the flow in the floorplan step, naming the master} -body {
     set build [flow_build liberty]
     file copy -force [liberty_without no_maj3i snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
