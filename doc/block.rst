@@ -110,16 +110,19 @@ Flow
 ----
 
 ``make block`` runs ``block/flow.tcl``, which takes the steps below one
-after another in ``build/block/``, each with a log of its own, and stops at
-the first step that fails. The block depends on every drawn cell's GDS, LEF
-and Liberty, so a redrawn cell rebuilds it.
+after another in a fresh folder, ``build/block.new/``, each with a log of its
+own, and stops at the first step that fails. Only when every step has passed
+does the new folder replace ``build/block/``, so a failed run leaves the last
+good block in place and its own logs in ``build/block.new/``. You can send
+the results elsewhere by naming the folder in the environment variable
+``SNARL_BLOCK``. The block depends on every drawn cell's GDS, LEF and
+Liberty, so a redrawn cell rebuilds it.
 
 ==========  ========  =====================================================
 step        tool      what it does
 ==========  ========  =====================================================
-floorplan   openroad  reads the netlist, refuses any input that is open or
-                      on a net with no driver (and any net with two
-                      drivers), sizes the core, lays tracks, inserts taps
+floorplan   openroad  reads and checks the netlist, sizes the core, lays
+                      tracks, inserts taps
 power       openroad  met1 follow-pin rails and met4 straps
 place       openroad  global placement, pins, detailed placement
 route       openroad  global and detailed routing on met1 to met4, fails on
@@ -129,10 +132,47 @@ finish      openroad  ``snarl_demo.odb``, ``.def``, routed Verilog, reports,
 stream      magic     ``snarl_demo.gds`` from the DEF and the cells' GDS
 ==========  ========  =====================================================
 
+The flow refuses the faults below, and each message names what is wrong.
+The checks at the start run before any step, so they cost no routing time.
+
+=======================================  ==========  ===========================
+fault                                    found in    the message names
+=======================================  ==========  ===========================
+``FLOW_HOME`` without the sky130hd       start       ``FLOW_HOME``
+extraction rules
+a cell LEF or the Liberty missing        start       the file
+a cell GDS missing, cut short, garbled   start       the cell and its GDS
+or without a structure of its name
+a netlist without the design's module    floorplan   the netlist and the design
+an instance name given twice             floorplan   the instance
+a master with no cell in the Liberty     floorplan,  the master and its count
+                                         finish
+an input pin open, undriven or tied to   floorplan   the instance, pin and net
+a rail, or a net with two drivers
+an output port that nothing drives       floorplan   the port and its net
+an input port that reaches no gate       floorplan   the port and its net
+an error or warning line in Magic's log  stream      the line and the cell's GDS
+a streamed GDS that is not whole or      stream      the GDS and the structure
+lacks the design or a cell that the DEF
+places
+=======================================  ==========  ===========================
+
+Each check stands in for a tool that carries on. OpenROAD's Verilog reader
+renames a second instance of the same name with only a warning, so the flow
+stops on any warning of the reader. OpenSTA skips the arcs of an instance
+whose master has no Liberty cell, which gives a worst delay that is too
+short. Magic reads a cell GDS that is cut short up to the cut, leaves out
+the instances of a cell whose GDS it cannot open, and still exits with
+status 0. The flow therefore walks every cell GDS record by record before
+the first step, reads Magic's log after the stream step, and walks the
+written GDS, which must end in ENDLIB and hold a structure for the design,
+for every cell that the DEF places and for every structure it references.
+``tests/block.test`` holds a case for each fault, including Magic's own logs
+of a run with a GDS cut short and of a run with a GDS missing.
+
 The connection check names each fault, for example ``instance second pin B1
-is not connected``, and ``tests/block.test`` holds a netlist for each kind.
-It is needed because sign-off's LVS compares the layout with the same
-netlist and does not judge gates that float in both.
+is not connected``. It is needed because sign-off's LVS compares the layout
+with the same netlist and does not judge gates that float in both.
 
 The floorplan has five rows of 87 sites. The core origin lies at x = 5.52 um
 and y = 4.76 um, multiples of 0.46 um and 0.34 um, and li1, met1 and met2

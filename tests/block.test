@@ -456,6 +456,20 @@ test flow-missing-gds {a missing cell GDS stops the flow before any step} -body 
     list $status [lindex [split [string trim $output] \n] end]
 } -result [list 1 "block: GDS of snarl__inv_1: no GDS at [file join $::scratch missing gds snarl__inv_1.gds]"]
 
+test flow-missing-lef {a missing cell LEF stops the flow before any step} -body {
+    set build [flow_build missing_lef]
+    file delete [file join $build lef snarl__o21ai_1.lef]
+    lassign [flow_run $build] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 1 "block: no LEF of snarl__o21ai_1 at [file join $::scratch missing_lef lef snarl__o21ai_1.lef]"]
+
+test flow-missing-liberty {a missing Liberty stops the flow before any step} -body {
+    set build [flow_build missing_liberty]
+    file delete [file join $build lib snarl__tt_025C_1v80.lib]
+    lassign [flow_run $build] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result [list 1 "block: no Liberty at [file join $::scratch missing_liberty lib snarl__tt_025C_1v80.lib]"]
+
 test flow-liberty {a Liberty without maj3i_1 stops the flow in the floorplan step, naming the master} -body {
     set build [flow_build liberty]
     file copy -force [liberty_without no_maj3i snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
