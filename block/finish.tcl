@@ -23,7 +23,7 @@ if {$antennas != 0} {
 
 # Worst port-to-port delay at tt, with parasitics extracted from the routes
 if {![info exists ::env(FLOW_HOME)]} {
-    error "block: FLOW_HOME is not set, and it holds the sky130hd extraction rules"
+    error "block: FLOW_HOME is not set, so the sky130hd extraction rules cannot be found"
 }
 set rules [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
 if {![file readable $rules]} {

@@ -150,8 +150,9 @@ namespace eval gds {
     # Faults in the log of a Magic stream run. Each is a dict of the line and
     # the cell it concerns, or an empty cell where the line names none. A line
     # that reports an error, a file that cannot be opened, a LEF or DEF
-    # warning, or any other Magic warning is a fault. So is a log that lacks
-    # the read of a cell, the end of the DEF read or the closing line.
+    # warning, or any other line that begins with "Warning:" is a fault. So is
+    # a log that lacks the read of a cell, the end of the DEF read or the
+    # closing line.
     proc log_faults {text cells} {
         variable benign
         set faults {}

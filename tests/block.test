@@ -420,6 +420,11 @@ test stream-log-def-warning {a DEF warning fails} -body {
     stream_log_faults $text
 } -result {{{} {DEF read, Line 40 (Warning): Unknown keyword.}}}
 
+test stream-log-warning {a Magic warning other than the undo notice fails and names its cell} -body {
+    set text [string map {"Reading \"snarl__inv_1\"." "Reading \"snarl__inv_1\".\nWarning: cell snarl__inv_1 already existed before reading GDS!"} [stream_log stream_clean.txt]]
+    stream_log_faults $text
+} -result {{snarl__inv_1 {Warning: cell snarl__inv_1 already existed before reading GDS!}}}
+
 test stream-log-empty {an empty log fails on every cell and the missing lines} -body {
     llength [stream_log_faults ""]
 } -result [expr {[llength [exec [info nameofexecutable] [file join $::root cells snarl.tcl] drawn]] + 2}]
