@@ -73,7 +73,7 @@ views: layouts characterise demo
 # Netlist of the demonstration block, from its generator
 demo: $(BUILD)/demo/snarl_demo.v
 
-$(BUILD)/demo/snarl_demo.v: block/demo.tcl cells/snarl.tcl
+$(BUILD)/demo/snarl_demo.v: block/demo.tcl cells/snarl.tcl gen/snarlgen.tcl
 	tclsh block/demo.tcl $@
 
 # Demonstration block placed and routed, then streamed to GDS, from the

@@ -14,16 +14,32 @@ proc demo::port {direction name {width 1}} {
     lappend ports [list $direction $name $width]
 }
 
-# Add an instance, with every pin of the cell given a net
+# Add an instance of a drawn cell, with every pin of the cell given a net
 proc demo::gate {cell name args} {
     variable instances
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "demo: instance name \"$name\" is not a Verilog name"
+    }
+    if {[lsearch -exact -index 1 $instances $name] >= 0} {
+        error "demo: instance $name is added twice"
+    }
+    set status [snarl::get $cell status]
+    if {$status ne "drawn"} {
+        error "demo: instance $name of $cell, which is $status and not drawn"
+    }
     set pins [concat [snarl::get $cell inputs] [snarl::get $cell outputs]]
+    if {![llength $pins]} {
+        error "demo: instance $name of $cell, which has no signal pin"
+    }
     if {[llength $args] != 2 * [llength $pins]} {
         error "demo: instance $name of $cell needs a net for each of $pins"
     }
     foreach {pin net} $args {
         if {$pin ni $pins} {
             error "demo: instance $name has no pin $pin on $cell"
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?$} $net]} {
+            error "demo: instance $name ties $pin to \"$net\", which is not a Verilog net name"
         }
     }
     foreach pin $pins {
@@ -149,13 +165,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh block/demo.tcl OUTPUT.v"
         exit 2
     }
-    demo::incrementer 16
-    demo::encoder
+    source [file join $root gen snarlgen.tcl]
     set output [lindex $argv 0]
-    file mkdir [file dirname $output]
-    set channel [open $output.tmp w]
-    puts -nonewline $channel [demo::verilog snarl_demo]
-    close $channel
-    file rename -force $output.tmp $output
+
+    # Build the netlist, then check the path and write it, all or nothing
+    if {[catch {
+        demo::incrementer 16
+        demo::encoder
+        snarl::gen::write_file $output [demo::verilog snarl_demo]
+    } message]} {
+        puts stderr [expr {[string match demo:* $message] ? $message : "demo: $message"}]
+        exit 1
+    }
     puts "demo: wrote $output with [llength $demo::instances] instances"
 }

@@ -113,12 +113,20 @@ proc snarl::gen::write_files {files} {
     return $paths
 }
 
-# Check that PATH can be written: it is no folder, and the nearest folder
-# above it that exists is a folder. Returns the folders to make, outermost
-# first.
+# Check that PATH can be written: it has a name, is no folder, does not end
+# in /, and the nearest folder above it that exists is a folder. Returns the
+# folders to make, outermost first.
 proc snarl::gen::check_path {path} {
+    if {$path eq {}} {
+        error "cannot write a file with no name"
+    }
     if {[file isdirectory $path]} {
         error "cannot write $path: it is a folder"
+    }
+
+    # Refuse a trailing / here, because file dirname and file normalize drop it
+    if {[string index $path end] eq "/"} {
+        error "cannot write $path: a path that ends in / names a folder"
     }
     set folder [file dirname $path]
     set above {}

@@ -116,6 +116,58 @@ test demo-doubled-pin {the generator refuses a pin given twice} -body {
     demo::gate snarl__inv_1 twice A a A b
 } -returnCodes error -result {demo: instance twice of snarl__inv_1 leaves pin Y open}
 
+test demo-doubled-instance {the generator refuses an instance name given twice} -setup {
+    set saved $demo::instances
+} -body {
+    demo::gate snarl__inv_1 bit0_sum A a Y b
+    demo::gate snarl__inv_1 bit0_sum A b Y c
+} -cleanup {
+    set demo::instances $saved
+} -returnCodes error -result {demo: instance bit0_sum is added twice}
+
+test demo-planned-cell {the generator refuses a cell that is not drawn} -body {
+    demo::gate snarl__inv_2 strong A a Y y
+} -returnCodes error -result {demo: instance strong of snarl__inv_2, which is planned and not drawn}
+
+test demo-no-signal-pin {the generator refuses a tap or filler, which has no signal pin} -body {
+    list [catch {demo::gate snarl__tap_1 tap} one] $one [catch {demo::gate snarl__fill_1 fill} two] $two
+} -result {1 {demo: instance tap of snarl__tap_1, which has no signal pin} 1 {demo: instance fill of snarl__fill_1, which has no signal pin}}
+
+test demo-net-name {the generator refuses a net or instance name that Verilog cannot take} -body {
+    list [catch {demo::gate snarl__inv_1 spaced A {carry 1} Y y} one] $one \
+        [catch {demo::gate snarl__inv_1 {two words} A a Y y} two] $two
+} -result {1 {demo: instance spaced ties A to "carry 1", which is not a Verilog net name} 1 {demo: instance name "two words" is not a Verilog name}}
+
+# Run the generator on OUTPUT and return its exit code and output
+proc demo_run {output} {
+    set code [catch {exec [info nameofexecutable] [file join $::root block demo.tcl] $output 2>@1} text]
+    regsub {\nchild process exited abnormally$} $text {} text
+    return [list $code $text]
+}
+
+test demo-folder {the generator refuses to write onto a folder and leaves it as it was} -body {
+    set folder [file join $::scratch out]
+    file mkdir $folder
+    list {*}[demo_run $folder] [glob -nocomplain -directory $folder *]
+} -result [list 1 "demo: cannot write [file join $scratch out]: it is a folder" {}]
+
+test demo-trailing-slash {the generator refuses a path that ends in /} -body {
+    set path [file join $::scratch new]/
+    list {*}[demo_run $path] [file exists $path]
+} -result [list 1 "demo: cannot write [file join $scratch new]/: a path that ends in / names a folder" 0]
+
+test demo-under-file {the generator refuses a path under a file} -body {
+    set file [file join $::scratch plain]
+    close [open $file w]
+    demo_run [file join $file snarl_demo.v]
+} -result [list 1 "demo: cannot write [file join $scratch plain snarl_demo.v]: [file join $scratch plain] is not a folder"]
+
+test demo-unwritable {a path that cannot be opened gives one line and exit 1} -body {
+    set path [file join $::scratch [string repeat x 300].v]
+    lassign [demo_run $path] code text
+    list $code [llength [split $text \n]] [string match "demo: cannot write $path: *" $text] [file exists $path]
+} -result {1 1 1 0}
+
 # Testbench verdicts
 test testbench-clean {every vector checked with no mismatch passes} -body {
     testbench::judge [read_file [case testbench_clean.txt]]
