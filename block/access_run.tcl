@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells snarl.tcl]
+source [file join $root gen snarlgen.tcl]
 source [file join $root block access_judge.tcl]
 
 proc usage {} {
@@ -25,23 +26,52 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         default { lappend cells $word }
     }
 }
-if {![string is integer -strict $jobs] || $jobs < 1} { usage }
+proc refuse {message} {
+    puts "access: $message"
+    exit 1
+}
+
+# Check the options
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    refuse "--jobs takes a whole number of 1 or more, not \"$jobs\""
+}
+if {![string is list $orientations]} {
+    refuse "--orientations takes a list, not \"$orientations\""
+}
+if {![llength $orientations]} {
+    refuse "no orientation to run"
+}
+set seen {}
 foreach orientation $orientations {
     if {$orientation ni {N FS FN S}} {
-        puts "access: unknown orientation $orientation"
-        exit 1
+        refuse "unknown orientation $orientation"
     }
+    if {$orientation in $seen} {
+        refuse "orientation $orientation is given twice"
+    }
+    lappend seen $orientation
 }
 if {![llength $cells]} {
     set cells [snarl::names status drawn row 1]
 }
+set seen {}
 foreach cell $cells {
-    if {[catch {snarl::get $cell status} message]} {
-        puts "access: $message"
-        exit 1
+    if {[catch {snarl::get $cell status} status]} {
+        refuse $status
     }
+    if {$status ne "drawn"} {
+        refuse "$cell is $status, not drawn"
+    }
+    if {$cell in $seen} {
+        refuse "$cell is given twice"
+    }
+    lappend seen $cell
 }
 set build [file normalize $build]
+set folder [file join $build access]
+if {[catch {snarl::gen::check_folder $folder} message]} {
+    refuse $message
+}
 
 # Check the tool before any run
 set openroad [auto_execok openroad]
@@ -51,22 +81,26 @@ if {$openroad eq ""} {
 }
 
 # Clear the runs of the cells asked for and the report
-set folder [file join $build access]
 set reportPath [file join $folder report.txt]
-file mkdir $folder
-file delete -force $reportPath
 set runs {}
 foreach cell $cells {
     foreach orientation $orientations {
-        set run [file join $folder $cell-$orientation]
-        file delete -force $run
-        file mkdir $run
-        lappend runs [list $cell $orientation $run]
+        lappend runs [list $cell $orientation [file join $folder $cell-$orientation]]
     }
 }
 if {![llength $runs]} {
-    puts "access: no cell to run"
-    exit 1
+    refuse "no cell to run"
+}
+if {[catch {
+    file mkdir $folder
+    file delete -force $reportPath
+    foreach entry $runs {
+        set run [lindex $entry 2]
+        file delete -force $run
+        file mkdir $run
+    }
+} message]} {
+    refuse "cannot write to $folder: $message"
 }
 
 # Take the next run
@@ -80,7 +114,7 @@ proc launch {} {
 
 # Start one openroad run in its own folder
 proc start {index} {
-    global runs openroad root build logs
+    global runs openroad root build logs channels
     lassign [lindex $runs $index] cell orientation run
     set ::env(SNARL_CELL) $cell
     set ::env(SNARL_ORIENTATION) $orientation
@@ -97,18 +131,20 @@ proc start {index} {
         return
     }
     cd $here
+    set channels($index) $channel
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $index $channel]
 }
 
 # Copy the output of a run to its log, and take its exit status once the pipe closes
 proc collect {index channel} {
-    global logs
+    global logs channels
     puts -nonewline $logs($index) [read $channel]
     if {![eof $channel]} {
         return
     }
     close $logs($index)
+    unset channels($index)
     fconfigure $channel -blocking 1
     set status 0
     if {[catch {close $channel} message options]} {
@@ -122,14 +158,17 @@ proc collect {index channel} {
     finish $index $status {}
 }
 
-# Judge a finished run, print what is ready in order and start the next run
+# Judge a finished run, print what is ready in order and start the next run.
+# A judge that fails stops the whole run, since its verdicts can't be trusted.
 proc finish {index status problem} {
     global runs results printed next running
     lassign [lindex $runs $index] cell orientation run
+    incr running -1
     if {$problem ne ""} {
         set result [access::failed $problem]
-    } else {
-        set result [access::judge [file join $run access.log] [file join $run drc.rpt] $status]
+    } elseif {[catch {access::judge [file join $run access.log] [file join $run drc.rpt] $status} result]} {
+        stop "the judge failed on $cell $orientation: $result"
+        return
     }
     dict set results $index $result
     while {[dict exists $results $printed]} {
@@ -138,14 +177,20 @@ proc finish {index status problem} {
         flush stdout
         incr printed
     }
-    incr running -1
     if {$next < [llength $runs]} {
         launch
     }
-    if {$running == 0} {
-        set ::done 1
-    }
+    set ::event finished
 }
+
+# Keep the first failure of the driver and wake the wait
+proc stop {message} {
+    if {$::failure eq ""} {
+        set ::failure $message
+    }
+    set ::event stopped
+}
+interp bgerror {} [list apply {{message options} { stop "the driver failed: $message" }}]
 
 # Run every cell and orientation, at most jobs at a time
 set started [clock milliseconds]
@@ -153,12 +198,35 @@ set results [dict create]
 set printed 0
 set next 0
 set running 0
+set failure ""
 puts "access: [llength $runs] runs of openroad, $jobs at a time"
-while {$next < [llength $runs] && $running < $jobs} {
-    launch
+while {$next < [llength $runs] && $running < $jobs && $failure eq ""} {
+    if {[catch launch message]} {
+        stop "the driver failed: $message"
+    }
 }
-if {![info exists done]} {
-    vwait done
+
+# Wait once for each run at most, because every finish or failure wakes the wait
+set waits 0
+while {$running > 0 && $failure eq ""} {
+    if {[incr waits] > [llength $runs]} {
+        stop "waited more times than there are runs"
+        break
+    }
+    vwait event
+}
+if {$failure eq "" && [dict size $results] != [llength $runs]} {
+    stop "[dict size $results] of [llength $runs] runs were judged"
+}
+
+# Stop the runs still going and write no report after a failure
+if {$failure ne ""} {
+    foreach index [array names channels] {
+        catch {exec kill {*}[pid $channels($index)]}
+        catch {close $channels($index)}
+    }
+    puts "access: $failure"
+    exit 1
 }
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 

@@ -17,11 +17,15 @@ proc case {name} {
     return [file join $::testsDirectory cases $name]
 }
 
-proc read_case {name} {
-    set channel [open [case $name]]
+proc read_file {path} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc read_case {name} {
+    return [read_file [case $name]]
 }
 
 proc write {name text} {
@@ -137,9 +141,9 @@ test access-4.1 {a clean log with a violation in the report fails} -body {
     verdict [case access_clean.txt] $leftReport
 } -result {fail {1 violations in the router's report}}
 
-test access-4.2 {a missing report fails} -body {
-    lindex [verdict [case access_clean.txt] [file join $scratch nokit.rpt]] 0
-} -result fail
+test access-4.2 {a missing report fails and is named} -body {
+    verdict [case access_clean.txt] [file join $scratch nokit.rpt]
+} -result [list fail "no router report at [file join $scratch nokit.rpt]"]
 
 test access-4.3 {an unparsed line in the report fails} -body {
     access::violations [write garbled.rpt "violation type: Short\n\tsrcs: net:A net:Y\nsomething else\n"]
@@ -178,5 +182,81 @@ test access-6.3 {the driver refuses a cell that is not described} -body {
 test access-6.4 {the driver refuses an orientation that rows do not use} -body {
     drive --build $scratch --orientations FW snarl__inv_1
 } -result {1 {access: unknown orientation FW}}
+
+test access-6.5 {the driver gives the reason for a job count it refuses} -body {
+    list [drive --build $scratch --jobs 0 snarl__inv_1] [drive --build $scratch --jobs two snarl__inv_1]
+} -result {{1 {access: --jobs takes a whole number of 1 or more, not "0"}} {1 {access: --jobs takes a whole number of 1 or more, not "two"}}}
+
+test access-6.6 {the driver refuses a cell or an orientation given twice} -body {
+    list [drive --build $scratch snarl__inv_1 snarl__a21oi_1 snarl__inv_1] \
+        [drive --build $scratch --orientations {N FS N} snarl__inv_1]
+} -result {{1 {access: snarl__inv_1 is given twice}} {1 {access: orientation N is given twice}}}
+
+test access-6.7 {the driver refuses an empty list of orientations} -body {
+    drive --build $scratch --orientations "" snarl__inv_1
+} -result {1 {access: no orientation to run}}
+
+test access-6.8 {the driver refuses a cell that is not drawn} -body {
+    drive --build $scratch snarl__inv_2
+} -result {1 {access: snarl__inv_2 is planned, not drawn}}
+
+test access-6.9 {the driver refuses a build folder that is a file or lies under one} -body {
+    set file [write plain.txt ""]
+    list [drive --build $file snarl__inv_1] [drive --build [file join $file deeper] snarl__inv_1]
+} -result [list [list 1 "access: cannot write to [file join $scratch plain.txt access]: [file join $scratch plain.txt] is a file"] \
+    [list 1 "access: cannot write to [file join $scratch plain.txt deeper access]: [file join $scratch plain.txt] is a file"]]
+
+test access-6.10 {a build folder that cannot be made gives one line and exit 1} -body {
+    set build [file join $scratch [string repeat x 300]]
+    lassign [drive --build $build --orientations N snarl__inv_1] code output
+    list $code [llength [split $output \n]] [string match "access: cannot write to [file join $build access]: *" $output]
+} -result {1 1 1}
+
+# Driver with a stand-in for openroad, which prints the clean log of
+# snarl__inv_1 and writes an empty router report
+set standIn [file join $scratch stand-in]
+file mkdir $standIn
+write [file join stand-in openroad] "#!/bin/sh\n: > drc.rpt\ncat '[case access_clean.txt]'\n"
+file attributes [file join $standIn openroad] -permissions 0755
+
+proc with_stand_in {script} {
+    set path $::env(PATH)
+    set ::env(PATH) $::standIn:$path
+    set code [catch {uplevel 1 $script} result]
+    set ::env(PATH) $path
+    return -code $code $result
+}
+
+test access-7.1 {the driver passes a clean run and writes its report} -body {
+    set build [file join $scratch clean]
+    lassign [with_stand_in {drive --build $build --orientations N snarl__inv_1}] code output
+    list $code [regexp {snarl__inv_1 +N +pass +A Y reached} $output] \
+        [string match "*access: 1 passed, 0 failed, 0 with no signal pin*" $output] \
+        [file exists [file join $build access report.txt]]
+} -result {0 1 1 1}
+
+test access-7.2 {a judge that fails stops the driver with its error and no report} -body {
+    set copy [file join $scratch broken]
+    file mkdir [file join $copy block] [file join $copy cells]
+    file copy [file join $root gen] [file join $copy gen]
+    file copy [file join $root cells snarl.tcl] [file join $copy cells]
+    file copy [file join $root block access_run.tcl] [file join $copy block]
+
+    # Plant a judge that fails in the copy
+    set text [read_file [file join $root block access_judge.tcl]]
+    append text "\nproc access::judge {args} { error {planted judge failure} }\n"
+    set channel [open [file join $copy block access_judge.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set build [file join $scratch broken_build]
+    set command [list [info nameofexecutable] [file join $copy block access_run.tcl] \
+        --jobs 1 --build $build --orientations {N FS} snarl__inv_1 snarl__a21oi_1]
+    set code [with_stand_in {catch {exec {*}$command 2>@1} output}]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code $output [file exists [file join $build access report.txt]] \
+        [file exists [file join $build access snarl__inv_1-FS access.log]]
+} -result {1 {access: 4 runs of openroad, 1 at a time
+access: the judge failed on snarl__inv_1 N: planted judge failure} 0 0}
 
 cleanupTests
