@@ -38,7 +38,13 @@ Netlist
 ``block/demo.tcl`` writes the structural netlist ``block/snarl_demo.v``,
 instance by instance, from the pins in ``cells/snarl.tcl``. It refuses an
 instance that leaves a pin out, names a pin its cell does not have or names a
-pin twice. ``make demo`` writes the netlist to ``build/demo/``, ``make views``
+pin twice, and an instance name that is used twice. It also refuses a cell
+that is not drawn, a cell with no signal pin (``snarl__tap_1`` and
+``snarl__fill_1``) and an instance or net name that is not a plain Verilog
+name or bit select. The output path is checked as the characteriser checks
+its own, so a folder, a path that ends in ``/`` or a path under a file stops
+the generator with one line and exit status 1, and nothing is written.
+``make demo`` writes the netlist to ``build/demo/``, ``make views``
 copies it to ``block/``, and sign-off's rebuilt check compares the two. The
 flow and the testbench both read the committed ``block/snarl_demo.v``.
 

@@ -239,6 +239,17 @@ cell and orientation gets one line on the terminal and in
 ``build/access/report.txt``, and a count closes both. ``make access`` fails
 when any run fails, and ``make test`` runs it.
 
+You can run the driver yourself on some cells::
+
+    tclsh block/access_run.tcl --jobs 1 --orientations "N FS" snarl__inv_1
+
+It refuses, before any run, a job count that is not a whole number of 1 or
+more, an empty list of orientations, a cell or orientation given twice, a cell
+that is not drawn and a build folder that is a file or cannot be made. If the
+judge itself fails on a run, the driver starts no further run, stops those
+still going, prints the judge's error and exits with 1 without writing a
+report.
+
 The results below come from the ``.ci/run`` of commit f81e219 on a clean
 clone, held to 2 cores, where ``make access`` took 12.9 s.
 
