@@ -1,7 +1,7 @@
 # Mutant runner
 #
-# Each patch under tests/mutants is one deliberate single-token bug in gen/ or
-# char/. Its header names the suite that must kill it in a line such as
+# Each patch under tests/mutants is one deliberate single-token bug in the
+# project's code. Its header names the suite that must kill it in a line such as
 # "Killed by: char.test -match char-9.*". A mutant is killed when that suite,
 # run on a patched copy of the project, reports a failure or stops without a
 # summary. A survivor fails the run unless signoff/pending lists it as
