@@ -19,20 +19,45 @@ namespace eval snarl {
     variable supplies {VGND VNB VPB VPWR}
     variable length 0.15
 
-    # Refuse a name given twice, which would replace the first description
+    # Refuse a name given twice, which would replace the first description.
+    # A planned cell may leave out its site count, which then stays 0.
     proc cell {name args} {
         variable cells
         if {[dict exists $cells $name]} {
             error "cell $name is described twice"
         }
+        if {[llength $args] % 2} {
+            error "cell $name: [lindex $args end] has no value"
+        }
         set record [dict create inputs {} outputs {} function {} stages {} \
             hd {} sites 0 status planned row 1 central 0 note {}]
+        set given {}
         foreach {key value} $args {
             set key [string trimleft $key -]
             if {![dict exists $record $key]} {
                 error "cell $name: unknown key -$key"
             }
             dict set record $key $value
+            lappend given $key
+        }
+
+        # Check the values that other tools choose by
+        set status [dict get $record status]
+        if {$status ni {planned drawn}} {
+            error "cell $name: status \"$status\" is not planned or drawn"
+        }
+        set sites [dict get $record sites]
+        if {"sites" in $given && ![regexp {^[1-9][0-9]*$} $sites]} {
+            error "cell $name: site count \"$sites\" is not a positive whole number"
+        }
+        if {$status eq "drawn" && "sites" ni $given} {
+            error "cell $name: a drawn cell needs a site count"
+        }
+        foreach key {row central} {
+            set value [dict get $record $key]
+            if {$value ni {0 1}} {
+                error "cell $name: -$key \"$value\" is not 0 or 1"
+            }
         }
         dict set cells $name $record
     }
@@ -115,12 +140,12 @@ snarl::cell snarl__fill_1 -function {} -stages {} \
 snarl::cell snarl__xnor2_1 -inputs {A B} -outputs {Y} \
     -function {Y = !(A^B)} \
     -stages {{A_N A -wn 0.42 -wp 0.42} {B_N B -wn 0.42 -wp 0.42} {Y {A&B_N | A_N&B} -wn 0.52 -wp 0.795}} \
-    -hd sky130_fd_sc_hd__xnor2_1 -sites 0
+    -hd sky130_fd_sc_hd__xnor2_1
 
 snarl::cell snarl__ha_1 -inputs {A B} -outputs {COUT SUM} \
     -function {COUT = A&B, SUM = A^B} \
     -stages {{AB_N {A&B} -wn 0.52 -wp 0.795} {NOR {A|B} -wn 0.52 -wp 0.795} {SUM {NOR | A&B} -wn 0.52 -wp 0.795} {COUT AB_N -wn 0.52 -wp 0.795}} \
-    -hd sky130_fd_sc_hd__ha_1 -sites 0
+    -hd sky130_fd_sc_hd__ha_1
 
 # List cells by status when run as a script
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

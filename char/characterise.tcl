@@ -2,8 +2,6 @@
 
 set home [file dirname [file normalize [info script]]]
 lappend auto_path $home [file join [file dirname $home] gen]
-package require snarlchar
-package require snarlgen
 
 proc usage {} {
     puts stderr "usage: tclsh char/characterise.tcl ?-j N? --drawn | CELL..."
@@ -14,6 +12,14 @@ proc fail {message} {
     puts stderr "characterise: $message"
     exit 1
 }
+
+# Read the cell description before the characteriser, so that a cell that it
+# refuses stops the run in one line
+if {[catch {source [file join [file dirname $home] cells snarl.tcl]} message]} {
+    fail "cells/snarl.tcl: $message"
+}
+package require snarlchar
+package require snarlgen
 
 # Read arguments. The job count is left out of the command that the views
 # name, since it changes no figure and committed views must equal rebuilt ones.

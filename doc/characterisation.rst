@@ -58,7 +58,10 @@ then merged from the fragments of every drawn cell, in the order of
 ``cells/snarl.tcl``. You can therefore name cells in place of ``--drawn``, for
 example ``tclsh char/characterise.tcl snarl__inv_1`` after the inverter is
 redrawn, and the libraries still hold every drawn cell. A cell that is not
-drawn is refused.
+drawn is refused. The cell description itself refuses a status other than
+``planned`` or ``drawn`` and a site count that is not a whole number of 1 or
+more, so a misspelt status stops the run with one line instead of taking the
+cell out of the libraries.
 
 The merge refuses a drawn cell whose fragment is missing, cannot be read, was
 made on another grid or at other conditions of its corner, or was measured on
@@ -416,7 +419,8 @@ the inverter alone                         the tap's fragment kept
 a changed netlist, a fragment on another   each stops before any simulation
 grid, a renamed typical corner, a missing  with one line, and leaves the
 logic model, ``build/lib`` or              project as it was
-``build/verilog`` made a file
+``build/verilog`` made a file, a
+misspelt status of the inverter
 =========================================  ===================================
 
 Unit cases cover the order of named cells in both orders, the fragment reader

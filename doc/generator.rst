@@ -289,6 +289,11 @@ names the cell or the file, and writes nothing.
 input                                       message
 ==========================================  ==========================================
 a cell described twice in one description   ``cell NAME is described twice``
+a status other than planned or drawn        ``status "drwan" is not planned or drawn``
+a site count that is not a whole number     ``site count "0" is not a positive whole
+of 1 or more                                number``
+a drawn cell with no site count             ``a drawn cell needs a site count``
+``-row`` or ``-central`` other than 0 or 1  ``-row "2" is not 0 or 1``
 a supply (VGND, VNB, VPB, VPWR) as a pin    ``input VPWR is a supply name``
 an input or output named twice              ``input A is named twice``
 a pin that is both an input and an output   ``A is both an input and an output``
@@ -299,9 +304,11 @@ a stage whose pull-down is constant         ``the pull-down A&!A is constant, 0 
 ``--cells`` that is a folder or unreadable  ``cannot read cell description FILE``
 ==========================================  ==========================================
 
-The refusal of a cell described twice is made by ``snarl::cell`` in
-``cells/snarl.tcl`` itself, so the characteriser and the block scripts, which
-source the description directly, refuse it too.
+The refusals of a cell described twice and of the values in the four rows
+after it are made by ``snarl::cell`` in ``cells/snarl.tcl`` itself, so the
+characteriser and the block scripts, which source the description directly,
+refuse them too. A planned cell may leave out ``-sites`` until it is drawn,
+and then has 0 sites.
 
 A stage whose whole pull-down is ``0`` or ``1`` is a tie stage, as the Tie
 stages section describes, and is not refused. ``switchcraft.tcl`` refuses a

@@ -35,6 +35,12 @@ proc read_file {path} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc touch {path seconds} {
     set channel [open $path w]
     close $channel
@@ -250,6 +256,16 @@ test command-1.12 {build/verilog as a file stops the run with one line before an
     file delete $verilog
     file rename $verilog.kept $verilog
 } -result {1 {characterise: cannot write build/verilog/snarl__inv_1.v: build/verilog is not a folder} 1 1}
+
+test command-1.14 {a misspelt status of a drawn cell stops the run before any simulation} -setup {
+    set description [file join $project cells snarl.tcl]
+    set kept [read_file $description]
+    set cases [string map {"-sites 3 -status drawn" "-sites 3 -status drwan"} [read_file [case char_cells.tcl]]]
+} -body {
+    unchanged_run { write_text $description "[read_file [file join $root cells snarl.tcl]]\n$cases" } --drawn
+} -cleanup {
+    write_text $description $kept
+} -result {1 {characterise: cells/snarl.tcl: cell snarl__inv_1: status "drwan" is not planned or drawn} 1 1}
 
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
