@@ -79,7 +79,33 @@ proc snarl::char::ParseCorners {text source} {
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "$source: a corner name is used twice in \"$names\""
     }
+
+    # Give each corner a library of its own, under the name that the
+    # Makefile builds. The libraries are written by path, so two corners on
+    # one path would leave only the last.
+    set owners [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set lib [dict get $corner lib]
+        if {[dict exists $owners $lib]} {
+            error "$source: corners [dict get $owners $lib] and $name both name the lib $lib"
+        }
+        dict set owners $lib $name
+    }
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set lib [dict get $corner lib]
+        set expected [libPath $name]
+        if {$lib ne $expected} {
+            error "$source, corner $name: lib $lib is not $expected, the library that the Makefile builds for $name"
+        }
+    }
     return $corners
+}
+
+# Liberty of the corner NAME, under the project root
+proc snarl::char::libPath {name} {
+    return [file join build lib snarl__$name.lib]
 }
 
 proc snarl::char::CheckCorner {corner source} {

@@ -125,12 +125,6 @@ proc snarl::char::prepare {cells} {
     if {[lsearch -exact -real $slews $specifySlew] < 0 || [lsearch -exact -real $loads $specifyLoad] < 0} {
         error "the specify point ($specifySlew ns, $specifyLoad pF) is not on the grid"
     }
-    foreach corner $corners {
-        set lib [dict get $corner lib]
-        if {[file pathtype $lib] ne "relative" || [lindex [file split $lib] 0] ne "build" || ".." in [file split $lib]} {
-            error "corner [dict get $corner name]: lib $lib is not a path under build"
-        }
-    }
 
     # Read the netlist of every drawn cell, and the logic, function and
     # area of every named one

@@ -99,6 +99,10 @@ Corners
 The corners are read from the ``[[corner]]`` blocks of
 ``signoff/snarl.limits.toml``. The reader is strict, so a line in a corner
 block that it cannot read, or a key other than those below, stops the run.
+Each corner must name one Liberty file, ``build/lib/snarl__NAME.lib`` for the
+corner NAME, because that is the file that the Makefile builds and sign-off
+reads. Two corners that name one file, or a file under another name, stop
+the run before any simulation.
 
 ================  =======  ========  ===========  ======================================
 corner            process  vdd (V)   temp (C)     Liberty
@@ -365,7 +369,8 @@ does not show how far such a history can lie from the copies at rest.
 Tests
 -----
 
-``tests/char.test`` covers the corner reader (a name with a space is
+``tests/char.test`` covers the corner reader (a name with a space, two
+corners on one Liberty file and a Liberty file not named after its corner are
 refused, and a trailing comment and an exponent are read), stale and missing netlists,
 ngspice errors, failed measures, unreadable output, the copies at rest (one
 for each measured step, held at its from-vector, switching once), the choice
@@ -419,8 +424,9 @@ the inverter alone                         the tap's fragment kept
 a changed netlist, a fragment on another   each stops before any simulation
 grid, a renamed typical corner, a missing  with one line, and leaves the
 logic model, ``build/lib`` or              project as it was
-``build/verilog`` made a file, a
-misspelt status of the inverter
+``build/verilog`` made a file, two
+corners on one Liberty file, a misspelt
+status of the inverter
 =========================================  ===================================
 
 Unit cases cover the order of named cells in both orders, the fragment reader

@@ -195,6 +195,14 @@ test char-1.7 {a number with the exponent 0 is read} -body {
     }
 } -result 1.8
 
+test char-1.8 {two corners that name one Liberty file fail, with both names} -body {
+    snarl::char::corners [case char_corners_shared.toml]
+} -returnCodes error -match glob -result {*char_corners_shared.toml: corners ss_100C_1v60 and tt_100C_1v80 both name the lib build/lib/snarl__ss_100C_1v60.lib}
+
+test char-1.9 {a Liberty file not named after its corner fails} -body {
+    snarl::char::corners [case char_corners_foreign.toml]
+} -returnCodes error -match glob -result {*char_corners_foreign.toml, corner ss_100C_1v60: lib build/lib/slow.lib is not build/lib/snarl__ss_100C_1v60.lib, the library that the Makefile builds for ss_100C_1v60}
+
 # Extracted netlists
 proc fake_project {name} {
     set project [file join $::scratch $name]

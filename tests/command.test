@@ -257,6 +257,14 @@ test command-1.12 {build/verilog as a file stops the run with one line before an
     file rename $verilog.kept $verilog
 } -result {1 {characterise: cannot write build/verilog/snarl__inv_1.v: build/verilog is not a folder} 1 1}
 
+test command-1.13 {two corners that name one Liberty file stop the run before any simulation} -setup {
+    set limits [file join $project signoff snarl.limits.toml]
+} -body {
+    unchanged_run { file copy -force [case char_corners_shared.toml] $limits } --drawn
+} -cleanup {
+    file copy -force [file join $root signoff snarl.limits.toml] $limits
+} -match glob -result {1 {characterise: *snarl.limits.toml: corners ss_100C_1v60 and tt_100C_1v80 both name the lib build/lib/snarl__ss_100C_1v60.lib} 1 1}
+
 test command-1.14 {a misspelt status of a drawn cell stops the run before any simulation} -setup {
     set description [file join $project cells snarl.tcl]
     set kept [read_file $description]
