@@ -19,10 +19,23 @@ namespace eval snarl::agreement {
     }
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    # Signoff names the report after its configuration, signoff/snarl.toml,
+    # and gives a check that judged its items one of these statuses
+    variable library snarl
+    variable statuses {pass fail open}
+
+    # A straight input ramp whose slew runs from 20% to 80% reaches 50% at
+    # 5/6 of the slew after it starts, and no output can cross 50% before the
+    # input moves. Delays are refused only before that start, because the
+    # library holds negative delays at a slow input and a light load.
+    variable leadShare [expr {0.5 / (0.8 - 0.2)}]
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Items of the arcs check in the report at PATH
-proc snarl::agreement::items {path} {
+# Report at PATH as a dict
+proc snarl::agreement::load {path} {
     if {![file isfile $path]} {
         error "no report $path"
     }
@@ -36,7 +49,91 @@ proc snarl::agreement::items {path} {
     if {[catch {dict exists $report checks arcs items} found] || !$found} {
         error "$path has no arcs check with items"
     }
-    return [dict get $report checks arcs items]
+    return $report
+}
+
+# Items of the arcs check in the report at PATH
+proc snarl::agreement::items {path} {
+    return [dict get [load $path] checks arcs items]
+}
+
+# Refuse a REPORT of another library, or one whose arcs check did not
+# judge every item
+proc snarl::agreement::checkRun {report} {
+    variable library
+    variable statuses
+    if {![dict exists $report name]} {
+        error "the report names no library, where signoff names it $library"
+    }
+    set name [dict get $report name]
+    if {$name ne $library} {
+        error "the report is of $name, not of $library"
+    }
+    set status {}
+    if {[dict exists $report checks arcs status]} {
+        set status [dict get $report checks arcs status]
+    }
+    if {$status ni $statuses} {
+        error "the arcs check has the status \"$status\", not pass, fail or open, so it did not judge its items"
+    }
+    foreach item [dict get $report checks arcs items] {
+        if {[dict exists $item status] && [dict get $item status] eq "error"} {
+            error "the arcs check could not judge [dict get $item name]: [dict get $item text]"
+        }
+    }
+}
+
+# Drawn cells with arcs in the cell description, which are those with
+# inputs and outputs, and the corners of the limits file
+proc snarl::agreement::required {} {
+    variable root
+    set reader [interp create]
+    try {
+        $reader eval [list source [file join $root cells snarl.tcl]]
+        $reader eval [list namespace eval snarl::char [list variable root $root]]
+        $reader eval [list source [file join $root char corners.tcl]]
+        set cells {}
+        foreach cell [$reader eval {snarl::names status drawn}] {
+            if {[llength [$reader eval [list snarl::get $cell inputs]]]
+                    && [llength [$reader eval [list snarl::get $cell outputs]]]} {
+                lappend cells $cell
+            }
+        }
+        set corners [lmap corner [$reader eval snarl::char::corners] {dict get $corner name}]
+    } finally {
+        interp delete $reader
+    }
+    return [list $cells $corners]
+}
+
+# Refuse a point of a cell or corner other than CELLS and CORNERS, and a
+# cell without a delay and a slew point at every corner
+proc snarl::agreement::cover {points cells corners} {
+    set found [dict create]
+    foreach point $points {
+        set cell [dict get $point cell]
+        set corner [dict get $point corner]
+        if {$cell ni $cells} {
+            error "[dict get $point name]: $cell is not a drawn cell with arcs in cells/snarl.tcl, only $cells"
+        }
+        if {$corner ni $corners} {
+            error "[dict get $point name]: $corner is not a corner of signoff/snarl.limits.toml, only $corners"
+        }
+        dict set found [list $cell $corner [dict get $point kind]] 1
+    }
+    set missing {}
+    foreach cell $cells {
+        foreach corner $corners {
+            foreach kind {delay slew} {
+                if {![dict exists $found [list $cell $corner $kind]]} {
+                    lappend missing $cell/$corner/$kind
+                }
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "the arcs check has no point for [join $missing {, }]"
+    }
 }
 
 # Delay or slew point of ITEM, or {} for an item of another kind
@@ -66,6 +163,7 @@ proc snarl::agreement::point {item} {
     if {$high < $low} {
         error "$name: the ngspice range of \"$text\" runs downwards"
     }
+    CheckFigures $name [lindex $fields 2] $table $slew $load $low $high
 
     set difference [expr {$table - $high}]
     if {$high != 0} {
@@ -75,9 +173,36 @@ proc snarl::agreement::point {item} {
     }
     set allowed [expr {max($share * abs($high), $floor)}]
     return [dict create name $name cell [lindex $fields 0] corner [lindex $fields 1] \
-        arc [join [lrange $fields 2 end] /] slew $slew load $load table $table ngspice $high \
+        kind [lindex $fields 2] arc [join [lrange $fields 2 end] /] slew $slew load $load table $table ngspice $high \
         difference $difference percent $percent excess [expr {$difference / $allowed}] \
         miss [expr {$difference < -$allowed}]]
+}
+
+# Refuse a figure of a point that no cell can give: one that is not
+# finite, an input slew or an output slew that is not above 0, a negative
+# load, or a delay no later than the start of the input ramp
+proc snarl::agreement::CheckFigures {name kind table slew load low high} {
+    variable leadShare
+    foreach {label value} [list table $table "input slew" $slew load $load ngspice $low ngspice $high] {
+        if {!(abs(double($value)) < Inf)} {
+            error "$name: the $label figure $value is not finite"
+        }
+    }
+    if {$slew <= 0} {
+        error "$name: the input slew $slew ps is not above 0"
+    }
+    if {$load < 0} {
+        error "$name: the load $load fF is negative"
+    }
+    foreach {label value} [list table $table ngspice $low] {
+        if {$kind eq "slew" && $value <= 0} {
+            error "$name: the $label slew $value ps is not above 0"
+        }
+        set earliest [expr {-$leadShare * $slew}]
+        if {$kind eq "delay" && $value <= $earliest} {
+            error "$name: the $label delay $value ps is no later than [format %.4g $earliest] ps, when the input ramp of slew $slew ps starts"
+        }
+    }
 }
 
 # Every delay and slew point of ITEMS
@@ -193,8 +318,13 @@ proc snarl::agreement::main {arguments} {
         return 2
     }
     set path [lindex $arguments 0]
-    if {[catch {points [items $path]} points]} {
-        puts stderr "agreement: $points"
+    if {[catch {
+        set report [load $path]
+        set points [points [dict get $report checks arcs items]]
+        checkRun $report
+        cover $points {*}[required]
+    } message]} {
+        puts stderr "agreement: $message"
         return 1
     }
     puts "agreement: [llength $points] delay and slew points in $path"

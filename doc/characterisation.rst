@@ -317,9 +317,30 @@ and the worst pessimistic point with its table, ngspice figure and difference
 in ps and %. Worst means the largest difference in units of the point's
 allowance, the larger of 1% and 1 ps. It then counts the points in bands of
 the difference, lists every point that misses, and exits with 1 when any
-does. A missing report, a file that is not JSON, a report with no arcs check,
-an arcs check with no delay or slew item, and a delay or slew item whose text
-it cannot read fail in the same way.
+does.
+
+The reader also checks that the report is a whole run of this library. The
+report must be named ``snarl``, as signoff names it after
+``signoff/snarl.toml``, and its arcs check must have the status ``pass``,
+``fail`` or ``open`` and hold no item of status ``error``. Every drawn cell
+with inputs and outputs in ``cells/snarl.tcl`` must have at least one delay
+and one slew point at every corner of ``signoff/snarl.limits.toml``, and no
+point may name another cell or corner. The reader takes both lists from
+those files, so a newly drawn cell or a new corner is required as soon as it
+is added. Cells without arcs (``snarl__tap_1``, ``snarl__fill_1`` and
+``snarl__conb_1``) have no points.
+
+No figure may be infinite. An input or output slew must be above 0 and a
+load must not be negative. A delay can be negative at a slow input and a
+light load (``lib/snarl__tt_025C_1v80.lib`` gives a fall delay of -8.1 ps
+for ``snarl__inv_1`` at an input slew of 1.5 ns and a load of 0.5 fF), but it
+must come after the input ramp starts, which is 5/6 of the input slew before
+the ramp's midpoint.
+
+A missing report, a file that is not JSON, a report with no arcs check, an
+arcs check with no delay or slew item, a delay or slew item whose text the
+reader cannot read, and each of the faults above make it exit with 1 and a
+message of one line.
 
 The table below compares three runs of ``signoff run signoff/snarl.toml``,
 each held to 2 cores: one on the tree of commit 61d18b8, whose tables were
@@ -436,6 +457,8 @@ by 2 loads must name its templates 3x2 and give each table the size of its
 template.
 
 ``tests/agreement.test`` runs the reader on the reports in ``tests/cases/``.
+Every case that reaches the target holds a delay and a slew point of each
+drawn cell with arcs at both corners, most of them equal to ngspice.
 
 ==================================  =============================================
 case                                expected
@@ -454,9 +477,31 @@ case                                expected
 ``agreement_garbled.json``          fails, a delay given in ns
 ``agreement_no_points.json``        fails, no delay or slew item
 ``agreement_truncated.json``        fails, not JSON
+``agreement_other_library.json``    fails, a clean report named ``other``
+``agreement_kit_inverter.json``     fails, a report named ``other`` whose arcs
+                                    check has the status ``error`` and one kit
+                                    inverter point
+``agreement_arcs_error.json``       fails, clean points in an arcs check of
+                                    status ``error``
+``agreement_item_error.json``       fails, an ``open`` arcs check with an item
+                                    of status ``error``
+``agreement_missing_corner.json``   fails, ``snarl__maj3i_1`` has no point at
+                                    ss_100C_1v60
+``agreement_missing_slew.json``     fails, ``snarl__inv_1`` has no slew point at
+                                    ss_100C_1v60
+``agreement_foreign_cell.json``     fails, a point of a kit cell
+``agreement_foreign_corner.json``   fails, a point at a corner that the limits
+                                    file does not hold
+``agreement_negative_slew.json``    fails, an ngspice slew of -29.2 ps
+``agreement_negative_delay.json``   fails, a table of 100 ps against ngspice
+                                    -100 ps at an input slew of 35 ps
+``agreement_overflow.json``         fails, a table figure of 1e999 ps
 ==================================  =============================================
 
-A report that does not exist and a command without a report fail too.
+A report that does not exist and a command without a report fail too. Unit
+cases hold each bound on a figure from both sides, the statuses that are
+taken and refused, and the lists of cells and corners against
+``tclsh cells/snarl.tcl drawn`` and the limits file.
 
 Faults
 ------
