@@ -58,7 +58,10 @@ then merged from the fragments of every drawn cell, in the order of
 ``cells/snarl.tcl``. You can therefore name cells in place of ``--drawn``, for
 example ``tclsh char/characterise.tcl snarl__inv_1`` after the inverter is
 redrawn, and the libraries still hold every drawn cell. A cell that is not
-drawn is refused.
+drawn is refused. The cell description itself refuses a status other than
+``planned`` or ``drawn`` and a site count that is not a whole number of 1 or
+more, so a misspelt status stops the run with one line instead of taking the
+cell out of the libraries.
 
 The merge refuses a drawn cell whose fragment is missing, cannot be read, was
 made on another grid or at other conditions of its corner, or was measured on
@@ -96,6 +99,10 @@ Corners
 The corners are read from the ``[[corner]]`` blocks of
 ``signoff/snarl.limits.toml``. The reader is strict, so a line in a corner
 block that it cannot read, or a key other than those below, stops the run.
+Each corner must name one Liberty file, ``build/lib/snarl__NAME.lib`` for the
+corner NAME, because that is the file that the Makefile builds and sign-off
+reads. Two corners that name one file, or a file under another name, stop
+the run before any simulation.
 
 ================  =======  ========  ===========  ======================================
 corner            process  vdd (V)   temp (C)     Liberty
@@ -310,9 +317,30 @@ and the worst pessimistic point with its table, ngspice figure and difference
 in ps and %. Worst means the largest difference in units of the point's
 allowance, the larger of 1% and 1 ps. It then counts the points in bands of
 the difference, lists every point that misses, and exits with 1 when any
-does. A missing report, a file that is not JSON, a report with no arcs check,
-an arcs check with no delay or slew item, and a delay or slew item whose text
-it cannot read fail in the same way.
+does.
+
+The reader also checks that the report is a whole run of this library. The
+report must be named ``snarl``, as signoff names it after
+``signoff/snarl.toml``, and its arcs check must have the status ``pass``,
+``fail`` or ``open`` and hold no item of status ``error``. Every drawn cell
+with inputs and outputs in ``cells/snarl.tcl`` must have at least one delay
+and one slew point at every corner of ``signoff/snarl.limits.toml``, and no
+point may name another cell or corner. The reader takes both lists from
+those files, so a newly drawn cell or a new corner is required as soon as it
+is added. Cells without arcs (``snarl__tap_1``, ``snarl__fill_1`` and
+``snarl__conb_1``) have no points.
+
+No figure may be infinite. An input or output slew must be above 0 and a
+load must not be negative. A delay can be negative at a slow input and a
+light load (``lib/snarl__tt_025C_1v80.lib`` gives a fall delay of -8.1 ps
+for ``snarl__inv_1`` at an input slew of 1.5 ns and a load of 0.5 fF), but it
+must come after the input ramp starts, which is 5/6 of the input slew before
+the ramp's midpoint.
+
+A missing report, a file that is not JSON, a report with no arcs check, an
+arcs check with no delay or slew item, a delay or slew item whose text the
+reader cannot read, and each of the faults above make it exit with 1 and a
+message of one line.
 
 The table below compares three runs of ``signoff run signoff/snarl.toml``,
 each held to 2 cores: one on the tree of commit 61d18b8, whose tables were
@@ -362,7 +390,8 @@ does not show how far such a history can lie from the copies at rest.
 Tests
 -----
 
-``tests/char.test`` covers the corner reader (a name with a space is
+``tests/char.test`` covers the corner reader (a name with a space, two
+corners on one Liberty file and a Liberty file not named after its corner are
 refused, and a trailing comment and an exponent are read), stale and missing netlists,
 ngspice errors, failed measures, unreadable output, the copies at rest (one
 for each measured step, held at its from-vector, switching once), the choice
@@ -416,7 +445,9 @@ the inverter alone                         the tap's fragment kept
 a changed netlist, a fragment on another   each stops before any simulation
 grid, a renamed typical corner, a missing  with one line, and leaves the
 logic model, ``build/lib`` or              project as it was
-``build/verilog`` made a file
+``build/verilog`` made a file, two
+corners on one Liberty file, a misspelt
+status of the inverter
 =========================================  ===================================
 
 Unit cases cover the order of named cells in both orders, the fragment reader
@@ -426,6 +457,8 @@ by 2 loads must name its templates 3x2 and give each table the size of its
 template.
 
 ``tests/agreement.test`` runs the reader on the reports in ``tests/cases/``.
+Every case that reaches the target holds a delay and a slew point of each
+drawn cell with arcs at both corners, most of them equal to ngspice.
 
 ==================================  =============================================
 case                                expected
@@ -444,9 +477,31 @@ case                                expected
 ``agreement_garbled.json``          fails, a delay given in ns
 ``agreement_no_points.json``        fails, no delay or slew item
 ``agreement_truncated.json``        fails, not JSON
+``agreement_other_library.json``    fails, a clean report named ``other``
+``agreement_kit_inverter.json``     fails, a report named ``other`` whose arcs
+                                    check has the status ``error`` and one kit
+                                    inverter point
+``agreement_arcs_error.json``       fails, clean points in an arcs check of
+                                    status ``error``
+``agreement_item_error.json``       fails, an ``open`` arcs check with an item
+                                    of status ``error``
+``agreement_missing_corner.json``   fails, ``snarl__maj3i_1`` has no point at
+                                    ss_100C_1v60
+``agreement_missing_slew.json``     fails, ``snarl__inv_1`` has no slew point at
+                                    ss_100C_1v60
+``agreement_foreign_cell.json``     fails, a point of a kit cell
+``agreement_foreign_corner.json``   fails, a point at a corner that the limits
+                                    file does not hold
+``agreement_negative_slew.json``    fails, an ngspice slew of -29.2 ps
+``agreement_negative_delay.json``   fails, a table of 100 ps against ngspice
+                                    -100 ps at an input slew of 35 ps
+``agreement_overflow.json``         fails, a table figure of 1e999 ps
 ==================================  =============================================
 
-A report that does not exist and a command without a report fail too.
+A report that does not exist and a command without a report fail too. Unit
+cases hold each bound on a figure from both sides, the statuses that are
+taken and refused, and the lists of cells and corners against
+``tclsh cells/snarl.tcl drawn`` and the limits file.
 
 Faults
 ------
