@@ -730,6 +730,47 @@ test char-12.2 {a path under a file, or that is a folder, cannot be written} -bo
 } -result [list 1 "cannot write [file join $scratch paths file deeper x.lib]: [file join $scratch paths file] is not a folder" \
     1 "cannot write [file join $scratch paths]: it is a folder"]
 
+# Settling at the end of each step, on the ngspice output of snarl__inv_1
+# from its extracted netlist at tt_025C_1v80, slews 0.01 and 0.12 ns and
+# loads 0.0005 and 0.005 pF, kept as it was written. Each test changes one
+# parsed value. The limit is 5% of the supply, 0.09 V.
+set keptSlews {0.01 0.12}
+set keptLoads {0.0005 0.005}
+prepare keptValues {snarl::char::parse [read_file [case char_inv_output.txt]] $inverterPlan \
+    -slews $keptSlews -loads $keptLoads}
+
+proc kept_figures {args} {
+    set values $::keptValues
+    foreach {key value} $args {
+        if {![dict exists $values $key]} { error "no value $key in the kept output" }
+        dict set values $key $value
+    }
+    return [snarl::char::figures $::inverterPlan $::typical $values -slews $::keptSlews -loads $::keptLoads]
+}
+
+test char-13.1 {the kept output of snarl__inv_1 gives both arcs on its grid} -body {
+    set figures [kept_figures]
+    list [dict get $figures slews] [dict get $figures loads] \
+        [lmap arc [dict get $figures arcs] {dict get $arc output_edge}]
+} -result {{0.01 0.12} {0.0005 0.005} {fall rise}}
+
+test char-13.2 {an output at mid-supply at the end of a step fails and names the output, step and grid point} -body {
+    kept_figures {0 0 level 1 Y} 0.9
+} -returnCodes error -result {snarl__inv_1: output Y is at 0.9 V at the end of step 1 (vector 0), where it should settle to 1.8 V, at input slew 0.01 ns and load 0.0005 pF}
+
+test char-13.3 {an output just past the limit at the last grid point fails, on either level} -body {
+    list [catch {kept_figures {1 1 level 0 Y} 0.091} low] $low \
+        [catch {kept_figures {1 1 level 1 Y} 1.709} high] $high
+} -result {1 {snarl__inv_1: output Y is at 0.091 V at the end of step 0 (vector 1), where it should settle to 0.0 V, at input slew 0.12 ns and load 0.005 pF} 1 {snarl__inv_1: output Y is at 1.709 V at the end of step 1 (vector 0), where it should settle to 1.8 V, at input slew 0.12 ns and load 0.005 pF}}
+
+test char-13.4 {an output just inside the limit passes, on either level} -body {
+    llength [dict get [kept_figures {1 1 level 0 Y} 0.089 {1 1 level 1 Y} 1.711] arcs]
+} -result 2
+
+test char-13.5 {a copy at rest whose output does not settle fails and names the copy} -body {
+    kept_figures {0 1 rest_level 0 Y} 0.5
+} -returnCodes error -result {snarl__inv_1: output Y of the copy at rest is at 0.5 V at the end of step 0 (vector 1), where it should settle to 0.0 V, at input slew 0.01 ns and load 0.005 pF}
+
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
 cleanupTests
