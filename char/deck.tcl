@@ -95,7 +95,7 @@ proc snarl::char::plan {cell} {
     }
 
     return [dict create cell $cell inputs $inputs outputs $outputs rows [dict get $table rows] \
-        sequence $sequence steps $steps]
+        function [snarl::get $cell function] sequence $sequence steps $steps]
 }
 
 # Start of step INDEX (from 0), in ns
@@ -257,10 +257,12 @@ proc snarl::char::deck {plan corner args} {
     variable slewLow
     variable slewHigh
     variable stepTime
+    variable settled
     set cell [dict get $plan cell]
     set settings [dict merge [dict create -netlist {} -models [models] -slews $slews -loads $loads] $args]
     set inputs [dict get $plan inputs]
     set outputs [dict get $plan outputs]
+    set rows [dict get $plan rows]
     set steps [dict get $plan steps]
     set vdd [dict get $corner vdd]
     set count [llength $inputs]
@@ -309,6 +311,17 @@ proc snarl::char::deck {plan corner args} {
         if {!$count} {
             foreach pin $outputs {
                 lappend lines "let held_$pin = v($pin)" "echo \"@ held $pin \$&held_$pin\""
+            }
+        }
+
+        # Read every output against the function. ngspice quits at the
+        # first that differs, so that a wrong function or netlist fails
+        # before the transients.
+        if {$count} {
+            foreach pin $outputs level [lindex $rows $vector] {
+                lappend lines "let static_$pin = v($pin)" "echo \"@ static $vector $pin \$&static_$pin\"" \
+                    [format "if abs(static_%s - %.6g) > %.6g" $pin [expr {$level * $vdd}] [expr {$settled * $vdd}]] \
+                    quit end
             }
         }
         lappend lines "destroy all"

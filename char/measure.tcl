@@ -30,15 +30,37 @@ proc snarl::char::firstFault {output} {
 }
 
 # Every "@" line of OUTPUT as a dict, checked against what PLAN asks for
-proc snarl::char::parse {output plan args} {
+# at CORNER
+proc snarl::char::parse {output plan corner args} {
     variable slews
     variable loads
+    variable settled
     set settings [dict merge [dict create -slews $slews -loads $loads -source ngspice] $args]
     set source [dict get $settings -source]
     set cell [dict get $plan cell]
     set inputs [dict get $plan inputs]
     set outputs [dict get $plan outputs]
+    set rows [dict get $plan rows]
     set steps [dict get $plan steps]
+    set vdd [dict get $corner vdd]
+
+    # Check the outputs at each operating point against the function first,
+    # because the deck quits at the first output that differs
+    set number 0
+    foreach line [split $output \n] {
+        incr number
+        if {![regexp {^@ static (\d+) (\S+) (\S+)\s*$} $line -> vector pin value]} { continue }
+        set index [lsearch -exact $outputs $pin]
+        if {$vector >= [llength $rows] || $index < 0 || ![string is double -strict $value]} {
+            error "$cell: $source, line $number: cannot read \"$line\""
+        }
+        set level [expr {[lindex $rows $vector $index] * $vdd}]
+        if {abs($value - $level) > $settled * $vdd} {
+            set state [join [lmap input $inputs bit [levels $vector [llength $inputs]] {string cat $input = $bit}] {, }]
+            error "$cell: $source, line $number: output $pin is at $value V at the operating point of\
+                vector $vector ($state), where its function \"[dict get $plan function]\" gives $level V"
+        }
+    }
 
     # Stop at the first line that voids the run
     set fault [firstFault $output]
@@ -66,6 +88,11 @@ proc snarl::char::parse {output plan args} {
             error "$cell: $source, line $number: no value for the leakage of vector [lindex $words 2], so its operating point failed"
         } elseif {[lindex $words 1] eq "held" && [llength $words] == 3} {
             error "$cell: $source, line $number: no value for the level of [lindex $words 2] at the operating point"
+        } elseif {[lindex $words 1] eq "static" && [llength $words] == 5} {
+            set key [lrange $words 1 3]
+            set value [lindex $words 4]
+        } elseif {[lindex $words 1] eq "static" && [llength $words] == 4} {
+            error "$cell: $source, line $number: no value for the level of [lindex $words 3] at the operating point of vector [lindex $words 2]"
         } elseif {[llength $words] == 7 && [lindex $words 3] in $kinds} {
             set key [lrange $words 1 5]
             set value [lindex $words 6]
@@ -95,6 +122,11 @@ proc snarl::char::parse {output plan args} {
     if {!$count} {
         foreach output $outputs {
             lappend wanted [list held $output]
+        }
+    }
+    for {set vector 0} {$count && $vector < (1 << $count)} {incr vector} {
+        foreach output $outputs {
+            lappend wanted [list static $vector $output]
         }
     }
     set gridSlews [expr {[llength $steps] ? [llength [dict get $settings -slews]] : 0}]

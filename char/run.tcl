@@ -194,7 +194,7 @@ proc snarl::char::characterise {cells args} {
             continue
         }
         if {[catch {
-            set values [parse [dict get $result output] [dict get $plans $cell] -source $where {*}$grid]
+            set values [parse [dict get $result output] [dict get $plans $cell] $corner -source $where {*}$grid]
             figures [dict get $plans $cell] $corner $values {*}$grid
         } model]} {
             lappend failures "$model"

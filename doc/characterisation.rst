@@ -87,8 +87,11 @@ The characteriser refuses to run on a netlist that is missing, or that is
 older than ``build/gds/CELL.gds`` or ``build/schematic/CELL.spice``, and says
 that the netlist is stale. It also stops, and writes nothing, when ngspice
 reports an error or a warning, when a measure fails, when an output line
-cannot be read, or when an output has not settled within 5% of its rail at
-the end of a step. The message names the cell, the log and the line.
+cannot be read, when an output at an operating point is not at the level that
+the cell's function gives, or when an output has not settled within 5% of its
+rail at the end of a step. The message names the cell, the log and the line,
+and for an operating point also the output, the input vector and the
+function.
 
 Corners
 -------
@@ -135,6 +138,12 @@ of every output at the end of the step and the charge that the supplies and
 every input have delivered. Two small integrators in the deck sum the supply
 and input currents, because a measure over the saved time points was up to 9%
 off on fast edges.
+
+At every operating point the control block also reads each output, which must
+lie within 5% of the supply of the level that the cell's function gives at
+that vector. ngspice quits at the first output that does not, before any
+transient, so a function of the wrong sense, or a netlist that does not
+compute the function, stops the run within the operating points.
 
 The transient takes adaptive steps of up to 1 ns, with reltol 1e-5, abstol
 1e-14 and chgtol 1e-17. Against runs of ``snarl__inv_1`` and
@@ -375,6 +384,19 @@ figures follow from its elements alone, and one uses ``snarl__a21oi_1`` at
 the typical corner. A resistor tie in ``tests/cases/char_tie.spice`` stands in
 for ``snarl__conb_1``, and a copy whose LO is held at VPWR
 (``tests/cases/char_tie_stuck.spice``) must stop the run with the level of LO.
+
+The check of the outputs against the function has cases of its own. The
+switch inverter described as ``Y = A``, and an inverter whose Y is tied high
+(``tests/cases/char_stuck_high.spice``), must stop at the operating point with
+the function in the message and no transient in the log. A switch inverter
+with 1 nF on Y (``tests/cases/char_slow_inv.spice``) has the right levels at
+every operating point and must stop on its failed delay measure instead. The
+settling checks are run on ``tests/cases/char_inv_output.txt``, the ngspice
+output of ``snarl__inv_1`` at tt_025C_1v80 on slews of 0.01 and 0.12 ns and
+loads of 0.0005 and 0.005 pF, with one value changed in each test. A level
+0.091 V from its rail at an operating point or at the end of a step must stop
+the run, and one 0.089 V from it must not. A copy at rest whose output has not
+settled must stop it too.
 
 =================================  ===========================================  =========
 figure                             hand value                                   tolerance

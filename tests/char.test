@@ -248,33 +248,33 @@ test char-3.1 {a model that no library holds fails the cell with ngspice's compl
 } -returnCodes error -match glob -result {*snarl__inv_1 at tt_025C_1v80: ngspice exited with an error*can't find model 'pmos_missing'*}
 
 test char-3.2 {a measure that finds no edge fails the cell} -body {
-    characterise_case char_stuck_high.spice
+    characterise_case char_slow_inv.spice
 } -returnCodes error -match glob -result {*snarl__inv_1: *ngspice.log, line *: Error: measure  d_y_0 *out of interval*}
 
 prepare inverterPlan {snarl::char::plan snarl__inv_1}
 
 test char-3.3 {an output line that does not parse fails} -body {
-    snarl::char::parse [read_file [case char_unparsed.txt]] $inverterPlan
+    snarl::char::parse [read_file [case char_unparsed.txt]] $inverterPlan $typical
 } -returnCodes error -match glob -result {snarl__inv_1: ngspice, line 6: cannot read "@ 0 0 delay 0 Y 1.4E-11 ps"}
 
 test char-3.4 {a value that is no number fails} -body {
-    snarl::char::parse "@ leakage 0 1.2E-12\n@ leakage 1 nan(x)\n@ done\n" $inverterPlan
+    snarl::char::parse "@ leakage 0 1.2E-12\n@ leakage 1 nan(x)\n@ done\n" $inverterPlan $typical
 } -returnCodes error -match glob -result {*line 2: "nan(x)" is not a number*}
 
 test char-3.5 {a line with no value names the failed measure} -body {
-    snarl::char::parse "@ leakage 0 1.2E-12\n@ 0 0 slew 1 Y \n@ done\n" $inverterPlan
+    snarl::char::parse "@ leakage 0 1.2E-12\n@ 0 0 slew 1 Y \n@ done\n" $inverterPlan $typical
 } -returnCodes error -match glob -result {*line 2: no value for slew 1 Y at grid point 0 0, so its measure failed}
 
 test char-3.6 {output that stops early fails} -body {
-    snarl::char::parse "@ leakage 0 1.2E-12\n" $inverterPlan
+    snarl::char::parse "@ leakage 0 1.2E-12\n" $inverterPlan $typical
 } -returnCodes error -result {snarl__inv_1: ngspice stops before its last line}
 
 test char-3.7 {a missing value fails, never taken as zero} -body {
-    snarl::char::parse "@ leakage 0 1.2E-12\n@ done\n" $inverterPlan
+    snarl::char::parse "@ leakage 0 1.2E-12\n@ done\n" $inverterPlan $typical
 } -returnCodes error -result {snarl__inv_1: ngspice has no value for leakage 1}
 
 test char-3.8 {a warning voids the run} -body {
-    snarl::char::parse "Warning: singular matrix:  check nodes a and y\n@ done\n" $inverterPlan
+    snarl::char::parse "Warning: singular matrix:  check nodes a and y\n@ done\n" $inverterPlan $typical
 } -returnCodes error -match glob -result {*line 1: Warning: singular matrix*}
 
 # Plans
@@ -736,7 +736,7 @@ test char-12.2 {a path under a file, or that is a folder, cannot be written} -bo
 # parsed value. The limit is 5% of the supply, 0.09 V.
 set keptSlews {0.01 0.12}
 set keptLoads {0.0005 0.005}
-prepare keptValues {snarl::char::parse [read_file [case char_inv_output.txt]] $inverterPlan \
+prepare keptValues {snarl::char::parse [read_file [case char_inv_output.txt]] $inverterPlan $typical \
     -slews $keptSlews -loads $keptLoads}
 
 proc kept_figures {args} {
@@ -770,6 +770,64 @@ test char-13.4 {an output just inside the limit passes, on either level} -body {
 test char-13.5 {a copy at rest whose output does not settle fails and names the copy} -body {
     kept_figures {0 1 rest_level 0 Y} 0.5
 } -returnCodes error -result {snarl__inv_1: output Y of the copy at rest is at 0.5 V at the end of step 0 (vector 1), where it should settle to 0.0 V, at input slew 0.01 ns and load 0.005 pF}
+
+# Outputs at the operating points against the function
+proc with_function {cell function script} {
+    set kept $snarl::cells
+    dict set snarl::cells $cell function $function
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set snarl::cells $kept
+    }
+}
+
+# Transient lines in the log of the inverter's run NAME
+proc walk_lines {name} {
+    set log [file join $::scratch runs-$name char-snarl__inv_1-tt_025C_1v80 ngspice.log]
+    return [regexp -all -line {^@ \d+ \d+ } [read_file $log]]
+}
+
+test char-14.1 {a function of the wrong sense fails at the first operating point, names it and runs no transient} -body {
+    set status [with_function snarl__inv_1 {Y = A} {
+        catch {characterise_case char_switch_inv.spice -runs [file join $scratch runs-wrong-sense]} message
+    }]
+    list $status $message [walk_lines wrong-sense]
+} -match glob -result {1 {characterisation failed:
+snarl__inv_1: build/test/char/runs-wrong-sense/char-snarl__inv_1-tt_025C_1v80/ngspice.log, line *: output Y is at 1.8 V at the operating point of vector 0 (A=0), where its function "Y = A" gives 0.0 V} 0}
+
+test char-14.2 {an output tied high fails at the operating point where the function gives low} -body {
+    list [catch {characterise_case char_stuck_high.spice} message] $message [walk_lines char_stuck_high.spice]
+} -match glob -result {1 {*snarl__inv_1: *ngspice.log, line *: output Y is at 1.8 V at the operating point of vector 1 (A=1), where its function "Y = !A" gives 0.0 V} 0}
+
+# The kept output with one line replaced
+proc kept_parse {from to} {
+    set text [read_file [case char_inv_output.txt]]
+    if {[string first $from $text] < 0} { error "no line \"$from\" in the kept output" }
+    return [snarl::char::parse [string map [list $from $to] $text] $::inverterPlan $::typical \
+        -slews $::keptSlews -loads $::keptLoads]
+}
+
+test char-14.3 {a level at an operating point just past the limit fails, on either level} -body {
+    list [catch {kept_parse "@ static 0 Y 1.8\n" "@ static 0 Y 1.709\n"} high] $high \
+        [catch {kept_parse "@ static 1 Y 2.73015E-09\n" "@ static 1 Y 0.091\n"} low] $low
+} -result {1 {snarl__inv_1: ngspice, line 17: output Y is at 1.709 V at the operating point of vector 0 (A=0), where its function "Y = !A" gives 1.8 V} 1 {snarl__inv_1: ngspice, line 24: output Y is at 0.091 V at the operating point of vector 1 (A=1), where its function "Y = !A" gives 0.0 V}}
+
+test char-14.4 {a level at an operating point just inside the limit passes, on either level} -body {
+    list [dict get [kept_parse "@ static 0 Y 1.8\n" "@ static 0 Y 1.711\n"] {static 0 Y}] \
+        [dict get [kept_parse "@ static 1 Y 2.73015E-09\n" "@ static 1 Y 0.089\n"] {static 1 Y}]
+} -result {1.711 0.089}
+
+test char-14.5 {a missing, empty or garbled level at an operating point fails} -body {
+    lmap to {{} "@ static 1 Y\n" "@ static 1 Z 0\n" "@ static 2 Y 0\n" "@ static 1 Y low\n"} {
+        catch {kept_parse "@ static 1 Y 2.73015E-09\n" $to} message
+        set message
+    }
+} -result {{snarl__inv_1: ngspice has no value for static 1 Y} {snarl__inv_1: ngspice, line 24: no value for the level of Y at the operating point of vector 1} {snarl__inv_1: ngspice, line 24: cannot read "@ static 1 Z 0"} {snarl__inv_1: ngspice, line 24: cannot read "@ static 2 Y 0"} {snarl__inv_1: ngspice, line 24: cannot read "@ static 1 Y low"}}
+
+test char-14.6 {the message gives every input of the vector, the first input as its top bit} -body {
+    snarl::char::parse "@ static 5 Y 1.8\n" [snarl::char::plan snarl__a21oi_1] $typical
+} -returnCodes error -result {snarl__a21oi_1: ngspice, line 1: output Y is at 1.8 V at the operating point of vector 5 (A1=1, A2=0, B1=1), where its function "Y = !(A1&A2 | B1)" gives 0.0 V}
 
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
