@@ -81,12 +81,15 @@ proc snarl::char::sessions {sessions jobs} {
     return $results
 }
 
+# Start one session. setpriv gives ngspice a parent-death signal, so that a
+# session ends with the characteriser, which stopped by a signal would
+# otherwise leave it running until its next write to the closed pipe.
 proc snarl::char::Start {index folder} {
     variable Running
     set here [pwd]
     cd $folder
     try {
-        set channel [open |[list ngspice -b deck.sp 2>@1] r]
+        set channel [open |[list setpriv --pdeathsig KILL ngspice -b deck.sp 2>@1] r]
     } finally {
         cd $here
     }

@@ -35,6 +35,11 @@ and the default is the number of cores. Each session runs in one thread. The
 command prints every session with its time, every file that it wrote, then
 the number of sessions and the wall time of the whole characterisation.
 
+Each session is started through ``setpriv --pdeathsig KILL`` from
+util-linux, so its ngspice is killed as soon as the command's process ends.
+When you stop the command, for example with ``kill`` on its pid, no session is
+left running.
+
 ==========================================  ===================================
 file                                        contents
 ==========================================  ===================================
@@ -439,6 +444,8 @@ a changed netlist, a fragment on another   each stops before any simulation
 grid, a renamed typical corner, a missing  with one line, and leaves the
 logic model, ``build/lib`` or              project as it was
 ``build/verilog`` made a file
+the inverter, killed by its pid while its  no ngspice session left running
+sessions load the kit's models
 =========================================  ===================================
 
 Unit cases cover the order of named cells in both orders, the fragment reader

@@ -251,6 +251,60 @@ test command-1.12 {build/verilog as a file stops the run with one line before an
     file rename $verilog.kept $verilog
 } -result {1 {characterise: cannot write build/verilog/snarl__inv_1.v: build/verilog is not a folder} 1 1}
 
+# ngspice children of PARENT, read from /proc
+proc spice_children {parent} {
+    set found {}
+    foreach path [glob -nocomplain /proc/\[0-9\]*/stat] {
+        if {[catch {read_file $path} text]} { continue }
+        if {[regexp {^(\d+) \((.*)\) \S (\d+) } $text -> pid name ppid] && $ppid == $parent && $name eq "ngspice"} {
+            lappend found $pid
+        }
+    }
+    return $found
+}
+
+# Those of PIDS that still run, a zombie counting as ended
+proc running {pids} {
+    return [lmap pid $pids {
+        if {[catch {read_file /proc/$pid/stat} text] || ![regexp {^\d+ \(.*\) (\S) } $text -> state]
+                || $state eq "Z"} {
+            continue
+        }
+        set pid
+    }]
+}
+
+# Kill the command while both sessions load the kit's models, which takes
+# several seconds in which ngspice writes nothing, so a session that outlives
+# the command is still running at the last poll
+test command-1.13 {killing the command by its pid ends its ngspice sessions} -setup {
+    set sessions {}
+} -body {
+    set here [pwd]
+    cd $elsewhere
+    try {
+        set parent [exec [info nameofexecutable] [file join $project char characterise.tcl] -j 2 snarl__inv_1 \
+            >& [file join $scratch killed.txt] &]
+    } finally {
+        cd $here
+    }
+    for {set poll 0} {$poll < 200 && [llength $sessions] < 2} {incr poll} {
+        after 50
+        set sessions [spice_children $parent]
+    }
+    exec kill $parent
+    set left $sessions
+    for {set poll 0} {$poll < 20 && [llength $left]} {incr poll} {
+        after 50
+        set left [running $sessions]
+    }
+    list [llength $sessions] $left
+} -cleanup {
+    foreach pid [running $sessions] {
+        catch {exec kill -KILL $pid}
+    }
+} -result {2 {}}
+
 # Report the count, and fail the run when any test failed
 set failures $tcltest::numTests(Failed)
 cleanupTests
