@@ -49,9 +49,10 @@ proc snarl::char::parse {output plan corner args} {
     set number 0
     foreach line [split $output \n] {
         incr number
-        if {![regexp {^@ static (\d+) (\S+) (\S+)\s*$} $line -> vector pin value]} { continue }
+        if {![regexp {^@ static ([0-9]+) (\S+) (\S+)\s*$} $line -> vector pin value]} { continue }
         set index [lsearch -exact $outputs $pin]
-        if {$vector >= [llength $rows] || $index < 0 || ![string is double -strict $value]} {
+        if {![regexp {^(0|[1-9][0-9]*)$} $vector] || $vector >= [llength $rows] || $index < 0
+                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "$cell: $source, line $number: cannot read \"$line\""
         }
         set level [expr {[lindex $rows $vector $index] * $vdd}]

@@ -81,9 +81,9 @@ proc snarl::char::sessions {sessions jobs} {
     return $results
 }
 
-# Start one session. setpriv gives ngspice a parent-death signal, so that a
-# session ends with the characteriser, which stopped by a signal would
-# otherwise leave it running until its next write to the closed pipe.
+# Start one session. setpriv gives ngspice a parent-death signal, because a
+# characteriser stopped by a signal would otherwise leave it running until it
+# next writes to the closed pipe.
 proc snarl::char::Start {index folder} {
     variable Running
     set here [pwd]

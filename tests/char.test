@@ -819,11 +819,11 @@ test char-14.4 {a level at an operating point just inside the limit passes, on e
 } -result {1.711 0.089}
 
 test char-14.5 {a missing, empty or garbled level at an operating point fails} -body {
-    lmap to {{} "@ static 1 Y\n" "@ static 1 Z 0\n" "@ static 2 Y 0\n" "@ static 1 Y low\n"} {
+    lmap to {{} "@ static 1 Y\n" "@ static 1 Z 0\n" "@ static 2 Y 0\n" "@ static 1 Y nan\n"} {
         catch {kept_parse "@ static 1 Y 2.73015E-09\n" $to} message
         set message
     }
-} -result {{snarl__inv_1: ngspice has no value for static 1 Y} {snarl__inv_1: ngspice, line 24: no value for the level of Y at the operating point of vector 1} {snarl__inv_1: ngspice, line 24: cannot read "@ static 1 Z 0"} {snarl__inv_1: ngspice, line 24: cannot read "@ static 2 Y 0"} {snarl__inv_1: ngspice, line 24: cannot read "@ static 1 Y low"}}
+} -result {{snarl__inv_1: ngspice has no value for static 1 Y} {snarl__inv_1: ngspice, line 24: no value for the level of Y at the operating point of vector 1} {snarl__inv_1: ngspice, line 24: cannot read "@ static 1 Z 0"} {snarl__inv_1: ngspice, line 24: cannot read "@ static 2 Y 0"} {snarl__inv_1: ngspice, line 24: cannot read "@ static 1 Y nan"}}
 
 test char-14.6 {the message gives every input of the vector, the first input as its top bit} -body {
     snarl::char::parse "@ static 5 Y 1.8\n" [snarl::char::plan snarl__a21oi_1] $typical
