@@ -81,12 +81,15 @@ proc snarl::char::sessions {sessions jobs} {
     return $results
 }
 
+# Start one session. setpriv gives ngspice a parent-death signal, because a
+# characteriser stopped by a signal would otherwise leave it running until it
+# next writes to the closed pipe.
 proc snarl::char::Start {index folder} {
     variable Running
     set here [pwd]
     cd $folder
     try {
-        set channel [open |[list ngspice -b deck.sp 2>@1] r]
+        set channel [open |[list setpriv --pdeathsig KILL ngspice -b deck.sp 2>@1] r]
     } finally {
         cd $here
     }
@@ -194,7 +197,7 @@ proc snarl::char::characterise {cells args} {
             continue
         }
         if {[catch {
-            set values [parse [dict get $result output] [dict get $plans $cell] -source $where {*}$grid]
+            set values [parse [dict get $result output] [dict get $plans $cell] $corner -source $where {*}$grid]
             figures [dict get $plans $cell] $corner $values {*}$grid
         } model]} {
             lappend failures "$model"
