@@ -9,10 +9,14 @@ characteriser, cases 21 to 24 from a review of the central cells after
 they landed, with the facts of a trial place-and-route, and cases 25 to 29
 from building the first routed block with its tie and filler cells, and
 cases 30 to 38 from a trial of the generator and the characteriser with 38 bad
-or edge inputs and 30 single-token mutations of ``gen/`` and ``char/``. A case
-that no test or run covers yet says so. For cases 30 to 37, the tests named
-were also run on the code of commit d5c2570, before the repair, where each
-case's first test failed or hung, except where the row says otherwise.
+or edge inputs and 30 single-token mutations of ``gen/`` and ``char/``, and
+cases 39 to 47 from a trial of the block flow, the pin-access runner, the
+netlist generator, the agreement reader and the cell description with 83 bad
+or edge inputs and 30 more mutations. A case that no test or run covers yet
+says so. For cases 30 to 37, the tests named were also run on the code of
+commit d5c2570, before the repair, and for cases 39 to 47 on the code of
+commit b80278d, where each case's first test failed or hung, except where the
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +356,105 @@ case's first test failed or hung, except where the row says otherwise.
        suite loop without a count bound would hang the run.
      - ``make test`` runs ``tests/mutants.tcl``. ``tests/mutants.test``
        covers the runner on a toy project.
+   * - 39
+     - A cell GDS cut to half its size, or removed, still gave
+       ``block: finished``. Magic wrote a block GDS that KLayout could not
+       read, or one with no inverter in it, because the stream step was
+       judged only by its last line.
+     - serious: a broken block GDS signed off as built
+     - The flow reads every cell GDS record by record before its first
+       step, the stream step checks them again, Magic's log is read for
+       error lines, and the written GDS must be whole and hold the design,
+       every master of the DEF and every cell that it references. The
+       message names the cell's GDS.
+     - ``tests/block.test`` flow-truncated-gds, flow-missing-gds, gds-*,
+       block-gds-*, stream-log-* on kept Magic logs and
+       stream-faults-truncated.
+   * - 40
+     - Two corners that named one Liberty file overwrote each other, so
+       ``build/lib/snarl__ss_100C_1v60.lib`` held the library
+       ``snarl__tt_100C_1v80`` and the run exited 0.
+     - serious: a sign-off library silently wrong
+     - The corner reader refuses two corners on one file, and a file other
+       than ``build/lib/snarl__NAME.lib`` for corner NAME, before any
+       simulation.
+     - ``tests/char.test`` char-1.8 and 1.9, ``tests/command.test``
+       command-1.13.
+   * - 41
+     - ``char/agreement.tcl`` passed a report named "other" whose arcs check
+       had status error and held one kit inverter, and passed a negative
+       ngspice slew and a table of +100 ps against ngspice -100 ps.
+     - serious: the agreement step could pass with no evidence
+     - The reader refuses a report not named snarl, an arcs check whose
+       status is not pass, fail or open, and any item in error. It needs a
+       delay and a slew point for every drawn cell with arcs at every
+       corner, and refuses a slew of 0 or less, a negative load, a
+       non-finite figure and a delay no later than the start of the input
+       ramp. A negative delay above that bound stays legal, because the
+       tt library has a real fall delay of -8.1 ps on inv_1 at a 1.5 ns
+       slew and 0.5 fF.
+     - ``tests/agreement.test`` agreement-5.1 to 5.5, 6.1 to 6.6 and 7.1 to
+       7.7.
+   * - 42
+     - An output port on a dangling wire, and an input port with no load,
+       passed the connection check and routed. Only the testbench noticed.
+     - serious: a block with a dead output signed off as routed
+     - The floorplan step's connection check names each output port with
+       no driver and each input port that drives nothing.
+     - ``tests/block.test`` connected-undriven-output,
+       connected-dangling-output and connected-unloaded-input.
+   * - 43
+     - Two instances named ``bit0_sum`` were accepted by ``demo::gate`` and
+       renamed by OpenSTA with only warning STA-1396.
+     - serious: the netlist that routes is not the one written
+     - ``demo::gate`` refuses an instance added twice, and the flow stops on
+       any warning of the netlist reader, naming the instance.
+     - ``tests/block.test`` demo-doubled-instance and netlist-duplicate.
+   * - 44
+     - With the maj3i_1 group taken out of the tt Liberty the flow exited 0
+       and reported 0.6723 ns from R[5] to V in place of 3.718 ns, because
+       the carry chain was no longer timed.
+     - serious: a wrong worst delay reported as the block's
+     - The floorplan and finish steps stop when any instance's master has no
+       Liberty cell, naming the master and its count of instances. A
+       missing LEF or Liberty file stops the flow before its first step.
+     - ``tests/block.test`` liberty-no-a21oi, liberty-no-inv,
+       liberty-no-two, flow-liberty, flow-missing-lef and
+       flow-missing-liberty.
+   * - 45
+     - ``tclsh block/demo.tcl out`` onto an existing folder printed that it
+       wrote the netlist, exited 0 and left only ``out/out.tmp``. A path
+       ending in ``/`` or one that could not be written gave a raw Tcl
+       trace.
+     - serious: a netlist reported as written and lost
+     - ``block/demo.tcl`` writes through the all-or-none write and the path
+       check that the generator and the characteriser share. The check now
+       also refuses an empty path and one that ends in ``/``.
+     - ``tests/block.test`` demo-folder, demo-trailing-slash,
+       demo-under-file and demo-unwritable.
+   * - 46
+     - ``-status drwan`` took inv_1 out of the library with exit 0, and a
+       site count of 0, -3 or 3.5 met only "no site count" later.
+     - serious: the library silently shrinks
+     - ``snarl::cell`` refuses a status other than planned or drawn, a site
+       count that is not a whole number of 1 or more, a drawn cell with no
+       site count, ``-row`` and ``-central`` other than 0 and 1, and a key
+       with no value. The characteriser reads the description first, so a
+       refusal stops it in one line.
+     - ``tests/generator.test`` refuse-4.1, 4.2 and 4.4 to 4.7,
+       ``tests/command.test`` command-1.14.
+   * - 47
+     - 7 of 30 further mutants survived every test, and three of them
+       cannot change behaviour. The trial listed five mutants that a test
+       should kill: two in the pin-access judge, one in the settling check
+       of every step, one in the check of names after ``!`` and one in the
+       path walk at the low terminal. One of the judge's mutants made the
+       pin-access driver wait for ever.
+     - moderate: untested code, and a driver that could hang
+     - Each of the four is a patch under ``tests/mutants``, killed by the
+       suite that it names. The driver now stops with the judge's error and
+       its wait is bounded by a count.
+     - ``tests/access.test`` access-4.2 and 7.2, ``tests/char.test``
+       char-13.*, ``tests/generator.test`` parse-3.5 and map-1.13, and the
+       mutants access_report_unnamed, access_pins_negated,
+       measure_settle_loop, expression_not_known and network_low_return.

@@ -45,6 +45,7 @@ these tools on `PATH`:
 | xschem | schematic to SPICE |
 | magic | layout, GDS and LEF |
 | ngspice | characterisation in `char/`, and through `signoff` |
+| setpriv (util-linux) | ends the characteriser's ngspice sessions when the characteriser is stopped |
 | netgen, klayout | through `signoff` |
 | openroad | pin-access test and the demonstration block in `block/` |
 | iverilog, vvp | the block's exhaustive testbench |
@@ -97,7 +98,8 @@ testbench, then the filler's rail bench with its wells tied
 routed check judges the block, then
 `tclsh char/agreement.tcl build/signoff/snarl/report.json`, which fails when a
 Liberty delay or slew lies below sign-off's ngspice figure by more than 1% and
-1 ps, and then prints the open items of `signoff/pending`. It builds the
+1 ps, or when the report is not a whole arcs run of snarl with a delay and a
+slew point for every drawn cell with arcs at every corner, and then prints the open items of `signoff/pending`. It builds the
 block first, and fails when the block flow, the unit tests, the mutants, the pin-access
 test, the testbench, the rail bench, sign-off or the agreement reader fails. CI
 runs `.ci/run`, which installs the Debian packages it needs and runs
