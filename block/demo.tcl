@@ -132,14 +132,26 @@ proc demo::verilog {module} {
     }
     set declared [dict create]
     foreach port $ports {
-        dict set declared [lindex $port 1] 1
+        dict set declared [lindex $port 1] [lindex $port 2]
     }
+
+    # Check bit selects against the ports, and declare every other net a wire
     set wires {}
     foreach instance $instances {
-        foreach {pin net} [lindex $instance 2] {
-            if {[string first \[ $net] < 0 && ![dict exists $declared $net]} {
+        lassign $instance cell name pins
+        foreach {pin net} $pins {
+            if {[regexp {^(.*)\[([0-9]+)\]$} $net -> base bit]} {
+                if {![dict exists $declared $base] || [dict get $declared $base] < 2} {
+                    error "demo: instance $name ties $pin to $net, but $base is no bus port"
+                }
+                if {$bit >= [dict get $declared $base]} {
+                    error "demo: instance $name ties $pin to $net, past the [dict get $declared $base] bits of $base"
+                }
+            } elseif {![dict exists $declared $net]} {
                 dict set declared $net 1
                 lappend wires "    wire $net;"
+            } elseif {[dict get $declared $net] > 1} {
+                error "demo: instance $name ties $pin to the whole bus $net"
             }
         }
     }

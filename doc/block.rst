@@ -41,7 +41,8 @@ instance that leaves a pin out, names a pin its cell does not have or names a
 pin twice, and an instance name that is used twice. It also refuses a cell
 that is not drawn, a cell with no signal pin (``snarl__tap_1`` and
 ``snarl__fill_1``) and an instance or net name that is not a plain Verilog
-name or bit select. The output path is checked as the characteriser checks
+name or bit select. A bit select must fall inside a bus port, and a bus port
+must be tied bit by bit, never whole. The output path is checked as the characteriser checks
 its own, so a folder, a path that ends in ``/`` or a path under a file stops
 the generator with one line and exit status 1, and nothing is written.
 ``make demo`` writes the netlist to ``build/demo/``, ``make views``

@@ -410,6 +410,10 @@ row says otherwise.
      - ``demo::gate`` refuses an instance added twice, and the flow stops on
        any warning of the netlist reader, naming the instance.
      - ``tests/block.test`` demo-doubled-instance and netlist-duplicate.
+       The same trial's netlist generator also took a whole bus, a bit past
+       a bus and a bit select of a single-bit net on a pin, now refused
+       when the module is written (demo-bus-whole, demo-bus-range and
+       demo-bus-scalar).
    * - 44
      - With the maj3i_1 group taken out of the tt Liberty the flow exited 0
        and reported 0.6723 ns from R[5] to V in place of 3.718 ns, because

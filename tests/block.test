@@ -542,6 +542,34 @@ test demo-net-name {the generator refuses a net or instance name that Verilog ca
         [catch {demo::gate snarl__inv_1 {two words} A a Y y} two] $two
 } -result {1 {demo: instance spaced ties A to "carry 1", which is not a Verilog net name} 1 {demo: instance name "two words" is not a Verilog name}}
 
+# Build a module of one port and one inverter, and return the result of writing it
+proc demo_bus {width net} {
+    set saved [list $demo::ports $demo::instances]
+    set demo::ports {}
+    set demo::instances {}
+    try {
+        demo::port input R $width
+        demo::gate snarl__inv_1 probe A $net Y probe_y
+        return [list 0 [regexp -line {^    wire probe_y;$} [demo::verilog probe]]]
+    } on error message {
+        return [list 1 $message]
+    } finally {
+        lassign $saved demo::ports demo::instances
+    }
+}
+
+test demo-bus-whole {the generator refuses a whole bus tied to one pin} -body {
+    demo_bus 8 R
+} -result {1 {demo: instance probe ties A to the whole bus R}}
+
+test demo-bus-range {the generator takes the last bit of a bus and refuses the next} -body {
+    list [demo_bus 8 {R[7]}] [demo_bus 8 {R[8]}]
+} -result {{0 1} {1 {demo: instance probe ties A to R[8], past the 8 bits of R}}}
+
+test demo-bus-scalar {the generator refuses a bit select of a single-bit port or of a wire} -body {
+    list [demo_bus 1 {R[0]}] [demo_bus 8 {probe_y[0]}]
+} -result {{1 {demo: instance probe ties A to R[0], but R is no bus port}} {1 {demo: instance probe ties A to probe_y[0], but probe_y is no bus port}}}
+
 # Run the generator on OUTPUT and return its exit code and output
 proc demo_run {output} {
     set code [catch {exec [info nameofexecutable] [file join $::root block demo.tcl] $output 2>@1} text]
