@@ -63,16 +63,22 @@ proc block_liberty_faults {block} {
     return $faults
 }
 
-# Stop on any master with no Liberty cell
-proc block_check_liberty {block} {
-    set faults [block_liberty_faults $block]
+# Print every fault and stop with FAILURE when there is one, else print DONE
+proc block_stop_on {faults failure done} {
     foreach fault $faults {
         puts "block: $fault"
     }
     if {[llength $faults]} {
-        error "block: [llength $faults] masters in [$block getName] have no Liberty cell"
+        error "block: [llength $faults] $failure"
     }
-    puts "block: every master of [llength [$block getInsts]] instances has a Liberty cell"
+    puts "block: $done"
+}
+
+# Stop on any master with no Liberty cell
+proc block_check_liberty {block} {
+    block_stop_on [block_liberty_faults $block] \
+        "masters in [$block getName] have no Liberty cell" \
+        "every master of [llength [$block getInsts]] instances has a Liberty cell"
 }
 
 # Return one message for each input pin that is open or on a net with no
@@ -150,12 +156,7 @@ proc block_connection_faults {block} {
 
 # Stop on any fault
 proc block_check_connections {block} {
-    set faults [block_connection_faults $block]
-    foreach fault $faults {
-        puts "block: $fault"
-    }
-    if {[llength $faults]} {
-        error "block: [llength $faults] connection faults in [$block getName]"
-    }
-    puts "block: every input of [llength [$block getInsts]] instances and all [llength [$block getBTerms]] ports are connected"
+    block_stop_on [block_connection_faults $block] \
+        "connection faults in [$block getName]" \
+        "every input of [llength [$block getInsts]] instances and all [llength [$block getBTerms]] ports are connected"
 }
