@@ -392,7 +392,8 @@ row says otherwise.
        non-finite figure and a delay no later than the start of the input
        ramp. A negative delay above that bound stays legal, because the
        tt library has a real fall delay of -8.1 ps on inv_1 at a 1.5 ns
-       slew and 0.5 fF.
+       slew and 0.5 fF (the committed library, last written at commit
+       40365a1 and equal to the one that CI rebuilt at commit bcd4976).
      - ``tests/agreement.test`` agreement-5.1 to 5.5, 6.1 to 6.6 and 7.1 to
        7.7.
    * - 42
