@@ -121,6 +121,8 @@ carries a bound by count instead.
 | commit a8c11b9, held to 2 cores with `taskset -c 0,1` | 604 s | SIGNOFF OPEN |
 | commit f81e219, held to 2 cores with `taskset -c 0,1` | 611 s | SIGNOFF OPEN |
 | commit c0a0bfa, held to 2 cores with `taskset -c 0,1` | 674 s | SIGNOFF OPEN |
+| commit bcd4976, 8 cores | 842 s | SIGNOFF OPEN |
+| commit 44cb664, held to 2 cores with `taskset -c 0,1` | 836 s | SIGNOFF OPEN |
 
 The runs up to commit a8c11b9 left open the routed block and the area goal
 of `snarl__a21oi_1`. The run of commit a8c11b9 is the first with the
@@ -129,5 +131,8 @@ doubles the characterisation time, and its faults check took 361 s of the
 604. The run of commit f81e219 is the first with the routed block and left
 open only the area goal, which `signoff/pending` explains. Its block flow
 took 17 s and its faults check 328 s. The run of commit c0a0bfa is the first with the
-mutants, all 13 of them caught, and its faults check took 314 s. The cell areas above are those that
-sign-off measured in that run.
+mutants, all 13 of them caught, and its faults check took 314 s. The run of commit 44cb664 is the first
+after the repairs of the block flow, the agreement reader and the cell
+description, with 647 unit tests and 18 mutants, all caught, and its faults
+check took 342 s. The cell areas above are those that sign-off measured in
+these runs.
