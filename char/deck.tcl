@@ -23,6 +23,9 @@ namespace eval snarl::char {
     variable slewLow 0.2
     variable slewHigh 0.8
     variable settled 0.05
+
+    # A number as ngspice prints it
+    variable numberForm {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Combined model library of the kit

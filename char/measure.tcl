@@ -35,6 +35,7 @@ proc snarl::char::parse {output plan corner args} {
     variable slews
     variable loads
     variable settled
+    variable numberForm
     set settings [dict merge [dict create -slews $slews -loads $loads -source ngspice] $args]
     set source [dict get $settings -source]
     set cell [dict get $plan cell]
@@ -52,7 +53,7 @@ proc snarl::char::parse {output plan corner args} {
         if {![regexp {^@ static ([0-9]+) (\S+) (\S+)\s*$} $line -> vector pin value]} { continue }
         set index [lsearch -exact $outputs $pin]
         if {![regexp {^(0|[1-9][0-9]*)$} $vector] || $vector >= [llength $rows] || $index < 0
-                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                || ![regexp $numberForm $value]} {
             error "$cell: $source, line $number: cannot read \"$line\""
         }
         set level [expr {[lindex $rows $vector $index] * $vdd}]
@@ -102,7 +103,7 @@ proc snarl::char::parse {output plan corner args} {
         } else {
             error "$cell: $source, line $number: cannot read \"$line\""
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![regexp $numberForm $value]} {
             error "$cell: $source, line $number: \"$value\" is not a number in \"$line\""
         }
         if {[dict exists $values $key]} {
