@@ -98,7 +98,7 @@ testbench:
 # Pin access of every row cell in each row orientation, one openroad run a
 # cell and orientation under build/access
 access: $(LEFS) lef/snarl_site.lef
-	tclsh block/access_run.tcl --jobs 2
+	tclsh access/run.tcl --jobs 2
 
 # Unit tests, the planted mutants, pin access, the block's testbench, the
 # filler's bench with its wells tied, sign-off and the tables against

@@ -205,7 +205,7 @@ lef check does not judge router access, so you run the project's own test::
 
     make access
 
-The test starts one ``openroad`` run of ``block/access.tcl`` for each drawn
+The test starts one ``openroad`` run of ``access/cell.tcl`` for each drawn
 row cell and orientation, two at a time, each in its own folder under
 ``build/access/``. A run reads the kit's technology LEF,
 ``lef/snarl_site.lef`` and the cell's built LEF, and builds a block that
@@ -241,7 +241,7 @@ when any run fails, and ``make test`` runs it.
 
 You can run the driver yourself on some cells::
 
-    tclsh block/access_run.tcl --jobs 1 --orientations "N FS" snarl__inv_1
+    tclsh access/run.tcl --jobs 1 --orientations "N FS" snarl__inv_1
 
 It refuses, before any run, a job count that is not a whole number of 1 or
 more, an empty list of orientations, a cell or orientation given twice, a cell

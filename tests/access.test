@@ -6,7 +6,7 @@ configure -verbose {pass body error skip} {*}$argv
 
 set testsDirectory [file dirname [file normalize [info script]]]
 set root [file dirname $testsDirectory]
-source [file join $root block access_judge.tcl]
+source [file join $root access judge.tcl]
 
 # Scratch folder for written logs, reports and driver runs
 set scratch [file join $root build test access]
@@ -44,7 +44,7 @@ proc verdict {logPath reportPath {status 0}} {
 
 # Run the driver and return its exit code and output
 proc drive {args} {
-    set code [catch {exec [info nameofexecutable] [file join $::root block access_run.tcl] {*}$args 2>@1} output]
+    set code [catch {exec [info nameofexecutable] [file join $::root access run.tcl] {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     return [list $code $output]
 }
@@ -237,20 +237,20 @@ test access-7.1 {the driver passes a clean run and writes its report} -body {
 
 test access-7.2 {a judge that fails stops the driver with its error and no report} -body {
     set copy [file join $scratch broken]
-    file mkdir [file join $copy block] [file join $copy cells]
+    file mkdir [file join $copy access] [file join $copy cells]
     file copy [file join $root gen] [file join $copy gen]
     file copy [file join $root cells snarl.tcl] [file join $copy cells]
-    file copy [file join $root block access_run.tcl] [file join $copy block]
+    file copy [file join $root access run.tcl] [file join $copy access]
 
     # Plant a judge that fails in the copy
-    set text [read_file [file join $root block access_judge.tcl]]
+    set text [read_file [file join $root access judge.tcl]]
     append text "\nproc access::judge {args} { error {planted judge failure} }\n"
-    set channel [open [file join $copy block access_judge.tcl] w]
+    set channel [open [file join $copy access judge.tcl] w]
     puts -nonewline $channel $text
     close $channel
 
     set build [file join $scratch broken_build]
-    set command [list [info nameofexecutable] [file join $copy block access_run.tcl] \
+    set command [list [info nameofexecutable] [file join $copy access run.tcl] \
         --jobs 1 --build $build --orientations {N FS} snarl__inv_1 snarl__a21oi_1]
     set code [with_stand_in {catch {exec {*}$command 2>@1} output}]
     regsub {\nchild process exited abnormally$} $output {} output

@@ -3,10 +3,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells snarl.tcl]
 source [file join $root gen snarlgen.tcl]
-source [file join $root block access_judge.tcl]
+source [file join $root access judge.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh block/access_run.tcl ?--jobs N? ?--orientations LIST? ?--build DIR? ?CELL ...?"
+    puts stderr "usage: tclsh access/run.tcl ?--jobs N? ?--orientations LIST? ?--build DIR? ?CELL ...?"
     exit 2
 }
 
@@ -123,7 +123,7 @@ proc start {index} {
     set logs($index) [open [file join $run access.log] w]
     set here [pwd]
     cd $run
-    set command [list {*}$openroad -no_init -no_splash -exit [file join $root block access.tcl] 2>@1]
+    set command [list {*}$openroad -no_init -no_splash -exit [file join $root access cell.tcl] 2>@1]
     if {[catch {open |$command r} channel]} {
         cd $here
         close $logs($index)
@@ -233,7 +233,7 @@ set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 # Write the report and the count
 set counts [dict create pass 0 fail 0 nopin 0]
 set out [open $reportPath.tmp w]
-puts $out "# Pin access report, written by tclsh block/access_run.tcl"
+puts $out "# Pin access report, written by tclsh access/run.tcl"
 for {set index 0} {$index < [llength $runs]} {incr index} {
     lassign [lindex $runs $index] cell orientation
     set result [dict get $results $index]
