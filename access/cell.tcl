@@ -38,6 +38,34 @@ if {![dict size $pins]} {
 }
 puts "access: signal pins [dict keys $pins]"
 
+# Print each signal pin's port layers and the first grid point on its li1.
+# The master's own coordinates serve every orientation, because a flip of a
+# whole-site cell maps the site grid onto itself.
+source [file join $::env(SNARL_ROOT) access judge.tcl]
+set techUnits [[[ord::get_db] getTech] getDbUnitsPerMicron]
+foreach pin [dict keys $pins] {
+    set layers {}
+    set rects {}
+    foreach mpin [[$master findMTerm $pin] getMPins] {
+        foreach box [$mpin getGeometry] {
+            if {[$box isVia]} {
+                set via [$box getTechVia]
+                set layer [expr {$via eq "NULL" ? "via" : [$via getName]}]
+            } else {
+                set layer [[$box getTechLayer] getName]
+            }
+            if {$layer ni $layers} {
+                lappend layers $layer
+            }
+            if {$layer eq "li1"} {
+                lappend rects [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+            }
+        }
+    }
+    set point [access::grid_point $rects [$master getWidth] [$master getHeight] $techUnits]
+    puts "access: pin $pin layers [expr {[llength $layers] ? [lsort $layers] : "none"}] grid [expr {[llength $point] ? $point : "none"}]"
+}
+
 # Tie every signal pin to a port of its own name
 set out [open access.v w]
 puts $out "module access ([join [dict keys $pins] {, }]);"

@@ -1,5 +1,7 @@
 # Pin access verdicts
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout template.tcl]
+
 namespace eval access {
 
     # Judge one run from its openroad log, the router's report and openroad's
@@ -21,6 +23,8 @@ namespace eval access {
         set completed 0
         set counts {}
         set finished 0
+        set ports [dict create]
+        set garbled {}
         foreach line [split $text \n] {
             set line [string trimright $line]
             if {[regexp {^\[ERROR DRT-0073\] No access point for [^/ ]+/(\S+)} $line -> pin]} {
@@ -34,6 +38,10 @@ namespace eval access {
             } elseif {[regexp {^access: signal pins (.+)$} $line -> names]} {
                 set pins $names
                 incr listed
+            } elseif {[regexp {^access: pin (\S+) layers (\S.*) grid (none|\d+\.\d+ \d+\.\d+)$} $line -> pin layers point]} {
+                dict lappend ports $pin [list $layers $point]
+            } elseif {[string match "access: pin *" $line]} {
+                lappend garbled $line
             } elseif {$line eq "access: no signal pin"} {
                 set nopin 1
             } elseif {[regexp {^access: net (\S+) routed$} $line -> net]} {
@@ -59,8 +67,11 @@ namespace eval access {
         if {!$finished} {
             return [failed "log ends before the run finished"]
         }
+        if {[llength $garbled]} {
+            return [failed "unparsed pin line: [lindex $garbled 0]"]
+        }
         if {$nopin} {
-            if {$listed} {
+            if {$listed || [dict size $ports]} {
                 return [failed "log lists signal pins and no signal pin"]
             }
             return [dict create verdict nopin pins {} reason "no signal pin"]
@@ -91,7 +102,33 @@ namespace eval access {
         if {$found > 0} {
             return [failed "$found violations in the router's report"]
         }
-        return [dict create verdict pass pins $pins reason "[join $pins { }] reached"]
+
+        # Every signal pin is li1 alone and holds a grid point
+        dict for {pin entries} $ports {
+            if {$pin ni $pins} {
+                return [failed "port of $pin, which is not a listed signal pin"]
+            }
+            if {[llength $entries] > 1} {
+                return [failed "port of $pin given twice"]
+            }
+        }
+        foreach pin $pins {
+            if {![dict exists $ports $pin]} {
+                return [failed "no port layers of $pin in the log"]
+            }
+            lassign [lindex [dict get $ports $pin] 0] layers point
+            if {$layers eq "none"} {
+                return [failed "$pin has no port geometry"]
+            }
+            set others [lsearch -all -inline -exact -not $layers li1]
+            if {[llength $others]} {
+                return [failed "$pin has port geometry on [join $others { }]"]
+            }
+            if {$point eq "none"} {
+                return [failed "$pin holds no 0.17 um square on the site grid"]
+            }
+        }
+        return [dict create verdict pass pins $pins reason "[join $pins { }] reached on li1"]
     }
 
     # Count the violations in a report of detailed_route -output_drc
@@ -114,6 +151,88 @@ namespace eval access {
             }
         }
         return $count
+    }
+
+    # First site-grid point of a cell, left to right and then upwards, whose
+    # via square lies inside the union of rects, all in database units. The
+    # point is returned in um, or {} when there is none.
+    proc grid_point {rects width height units} {
+        foreach value [list $width $height $units] {
+            if {![string is integer -strict $value] || $value <= 0} {
+                error "not a size in database units: $value"
+            }
+        }
+        foreach rect $rects {
+            if {![string is list $rect] || [llength $rect] != 4} {
+                error "garbled rectangle: $rect"
+            }
+            lassign $rect left bottom right top
+            foreach value $rect {
+                if {![string is integer -strict $value]} {
+                    error "garbled rectangle: $rect"
+                }
+            }
+            if {$left >= $right || $bottom >= $top} {
+                error "empty rectangle: $rect"
+            }
+        }
+        set half [expr {round($template::mcon * $units / 2.0)}]
+        for {set column 0} {1} {incr column} {
+            set x [expr {round(($template::site_width / 2.0 + $column * $template::site_width) * $units)}]
+            if {$x + $half > $width} {
+                break
+            }
+            for {set row 0} {1} {incr row} {
+                set y [expr {round(($template::track_offset + $row * $template::track_pitch) * $units)}]
+                if {$y + $half > $height} {
+                    break
+                }
+                if {[covers $rects [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]} {
+                    return [list [format %.3f [expr {double($x) / $units}]] [format %.3f [expr {double($y) / $units}]]]
+                }
+            }
+        }
+        return {}
+    }
+
+    # Whether the union of rects covers a box. The box is cut at every
+    # rectangle edge inside it, and each piece must lie in some rectangle.
+    proc covers {rects left bottom right top} {
+        set xs [list $left $right]
+        set ys [list $bottom $top]
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            foreach x [list $x1 $x2] {
+                if {$x > $left && $x < $right} {
+                    lappend xs $x
+                }
+            }
+            foreach y [list $y1 $y2] {
+                if {$y > $bottom && $y < $top} {
+                    lappend ys $y
+                }
+            }
+        }
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set middleX [expr {[lindex $xs $i-1] + [lindex $xs $i]}]
+            for {set j 1} {$j < [llength $ys]} {incr j} {
+                set middleY [expr {[lindex $ys $j-1] + [lindex $ys $j]}]
+                set inside 0
+                foreach rect $rects {
+                    lassign $rect x1 y1 x2 y2
+                    if {2 * $x1 < $middleX && $middleX < 2 * $x2 && 2 * $y1 < $middleY && $middleY < 2 * $y2} {
+                        set inside 1
+                        break
+                    }
+                }
+                if {!$inside} {
+                    return 0
+                }
+            }
+        }
+        return 1
     }
 
     proc failed {reason} {

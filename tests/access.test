@@ -57,7 +57,7 @@ set lastCount "\[INFO DRT-0199\]   Number of violations = 0.\n"
 # Logs of real runs
 test access-1.1 {a clean run passes with every signal pin reached} -body {
     verdict [case access_clean.txt] $empty
-} -result {pass {A Y reached}}
+} -result {pass {A B CIN Y reached on li1}}
 
 test access-1.2 {a run that stops with DRT-0073 fails and names the pin} -body {
     verdict [case access_no_access.txt] $empty
@@ -78,6 +78,14 @@ test access-1.5 {a missing log fails} -body {
 test access-1.6 {a cell with no signal pin says so} -body {
     verdict [case access_no_pin.txt] [file join $scratch nokit.rpt]
 } -result {nopin {no signal pin}}
+
+test access-1.7 {a pin with met1 in its port fails, as maj3i_1's A did} -body {
+    verdict [case access_met1_pin.txt] $empty
+} -result {fail {A has port geometry on met1}}
+
+test access-1.8 {a routed pin whose li1 holds no grid point fails} -body {
+    verdict [case access_off_grid.txt] $empty
+} -result {fail {A holds no 0.17 um square on the site grid}}
 
 # The last violation count decides, in either order
 test access-2.1 {a count of 1 followed by 0 passes} -body {
@@ -133,8 +141,122 @@ test access-3.7 {a log with no signal pin that lists pins fails} -body {
 } -result fail
 
 test access-3.8 {a log with no pin list fails} -body {
-    verdict [write no_list.txt [string map {"access: signal pins A Y\n" ""} $clean]] $empty
+    verdict [write no_list.txt [string map {"access: signal pins A B CIN Y\n" ""} $clean]] $empty
 } -result {fail {no list of signal pins in the log}}
+
+# Port layers and grid points of the signal pins
+set pinLines [regexp -all -inline -line {^access: pin .*\n} $clean]
+
+test access-8.1 {the clean case has a port line for each of its four pins} -body {
+    llength $pinLines
+} -result 4
+
+test access-8.2 {a log with no port lines fails} -body {
+    verdict [write no_ports.txt [string map [list [join $pinLines ""] ""] $clean]] $empty
+} -result {fail {no port layers of A in the log}}
+
+test access-8.3 {a log missing the port line of one pin fails and names it} -body {
+    verdict [write no_port_y.txt [string map [list [lindex $pinLines 3] ""] $clean]] $empty
+} -result {fail {no port layers of Y in the log}}
+
+test access-8.4 {a garbled port line fails} -body {
+    set text [string map {"access: pin B layers li1 grid 1.610 1.190" "access: pin B layers li1 grid 1.61"} $clean]
+    verdict [write garbled_port.txt $text] $empty
+} -result {fail {unparsed pin line: access: pin B layers li1 grid 1.61}}
+
+test access-8.5 {a port line given twice fails} -body {
+    set text [string map [list [lindex $pinLines 0] "[lindex $pinLines 0][lindex $pinLines 0]"] $clean]
+    verdict [write twice.txt $text] $empty
+} -result {fail {port of A given twice}}
+
+test access-8.6 {a port line of a pin that is not listed fails} -body {
+    set text [string map [list [lindex $pinLines 3] "[lindex $pinLines 3]access: pin Z layers li1 grid 0.230 1.190\n"] $clean]
+    verdict [write unlisted_port.txt $text] $empty
+} -result {fail {port of Z, which is not a listed signal pin}}
+
+test access-8.7 {a port on met1 alone or on a via fails and names the layer} -body {
+    list [lindex [verdict [write met1_only.txt [string map {"pin B layers li1 grid" "pin B layers met1 grid"} $clean]] $empty] 1] \
+        [lindex [verdict [write via_port.txt [string map {"pin B layers li1 grid" "pin B layers L1M1_PR li1 grid"} $clean]] $empty] 1]
+} -result {{B has port geometry on met1} {B has port geometry on L1M1_PR}}
+
+test access-8.8 {a pin with no port geometry fails} -body {
+    verdict [write no_geometry.txt [string map {"pin CIN layers li1 grid 0.230 1.190" "pin CIN layers none grid none"} $clean]] $empty
+} -result {fail {CIN has no port geometry}}
+
+test access-8.9 {the first failing pin of the list is named, in either order of lines} -body {
+    set text [string map {"pin A layers li1 grid 1.150 1.190" "pin A layers li1 met1 grid 1.150 1.190"
+        "pin Y layers li1 grid 0.690 0.510" "pin Y layers li1 grid none"} $clean]
+    set swapped [string map [list [lindex $pinLines 0] [lindex $pinLines 3] [lindex $pinLines 3] [lindex $pinLines 0]] $clean]
+    set swapped [string map {"pin A layers li1 grid 1.150 1.190" "pin A layers li1 grid none"
+        "pin Y layers li1 grid 0.690 0.510" "pin Y layers li1 met1 grid 0.690 0.510"} $swapped]
+    list [verdict [write a_met1.txt $text] $empty] [verdict [write a_off_grid.txt $swapped] $empty]
+} -result {{fail {A has port geometry on met1}} {fail {A holds no 0.17 um square on the site grid}}}
+
+test access-8.10 {a log with no signal pin that has a port line fails} -body {
+    set text [string map {"access: no signal pin" "access: no signal pin\naccess: pin A layers li1 grid 0.230 1.190"} [read_case access_no_pin.txt]]
+    verdict [write nopin_port.txt $text] $empty
+} -result {fail {log lists signal pins and no signal pin}}
+
+# Grid points held by the li1 of a pin, in database units of 1000 to the um
+test access-9.1 {a square that fits exactly is found on its grid point} -body {
+    access::grid_point {{145 1105 315 1275}} 460 2380 1000
+} -result {0.230 1.190}
+
+foreach {id rect} {
+    2 {150 1105 315 1275}
+    3 {145 1110 315 1275}
+    4 {145 1105 310 1275}
+    5 {145 1105 315 1270}
+} {
+    test access-9.$id "a rectangle 5 nm short of the square on one side holds no grid point" -body {
+        access::grid_point [list $rect] 460 2380 1000
+    } -result {}
+}
+
+test access-9.6 {two rectangles that meet cover the square together} -body {
+    access::grid_point {{145 1105 230 1275} {230 1105 315 1275}} 460 2380 1000
+} -result {0.230 1.190}
+
+test access-9.7 {two rectangles 5 nm apart do not} -body {
+    access::grid_point {{145 1105 230 1275} {235 1105 315 1275}} 460 2380 1000
+} -result {}
+
+test access-9.8 {the leftmost and then lowest point is taken, in either order of rectangles} -body {
+    set left {145 1445 315 1615}
+    set right {605 425 775 595}
+    set low {145 425 315 595}
+    list [access::grid_point [list $right $left] 920 2380 1000] [access::grid_point [list $left $right] 920 2380 1000] \
+        [access::grid_point [list $left $low] 920 2380 1000] [access::grid_point [list $low $left] 920 2380 1000]
+} -result {{0.230 1.530} {0.230 1.530} {0.230 0.510} {0.230 0.510}}
+
+test access-9.9 {a square that reaches the cell's top or side is taken, and 5 nm past them is not} -body {
+    set rects {{145 1105 315 1275}}
+    list [access::grid_point $rects 460 1275 1000] [access::grid_point $rects 460 1270 1000] \
+        [access::grid_point $rects 315 2380 1000] [access::grid_point $rects 310 2380 1000]
+} -result {{0.230 1.190} {} {0.230 1.190} {}}
+
+test access-9.10 {other database units give the same point} -body {
+    access::grid_point {{290 2210 630 2550}} 920 4760 2000
+} -result {0.230 1.190}
+
+test access-9.11 {pin A of maj3i_1 before and after the redraw} -body {
+    list [access::grid_point {{920 865 1090 1195} {2190 865 2360 1195}} 2760 2380 1000] \
+        [access::grid_point {{1065 1445 2360 1615} {1065 1195 1235 1445} {920 865 1235 1195} {2190 865 2360 1445}} 2760 2380 1000]
+} -result {{} {1.150 1.190}}
+
+foreach {id rects width message} {
+    12 {{145 1105 315}} 460 {garbled rectangle: 145 1105 315}
+    13 {{145 1105 315 x}} 460 {garbled rectangle: 145 1105 315 x}
+    14 {{315 1105 145 1275}} 460 {empty rectangle: 315 1105 145 1275}
+    15 {{145 1105 315 1275}} 4.6 {not a size in database units: 4.6}
+    16 {{145 1105 "315 1275}} 460 {garbled rectangle: 145 1105 "315 1275}
+    17 {{145 1105 145 1275}} 460 {empty rectangle: 145 1105 145 1275}
+    18 {{145 1105 315 1275}} 0 {not a size in database units: 0}
+} {
+    test access-9.$id "a garbled input is an error: $message" -body {
+        access::grid_point $rects $width 2380 1000
+    } -returnCodes error -result $message
+}
 
 # Router report
 test access-4.1 {a clean log with a violation in the report fails} -body {
@@ -155,9 +277,9 @@ test access-4.4 {a report counts every violation} -body {
 
 # Report lines
 test access-5.1 {report lines name the cell, orientation and verdict} -body {
-    list [access::line snarl__inv_1 FS [access::judge [case access_clean.txt] $empty]] \
+    list [access::line snarl__maj3i_1 FS [access::judge [case access_clean.txt] $empty]] \
         [access::line snarl__tap_1 S [access::judge [case access_no_pin.txt] $empty]]
-} -result [list "snarl__inv_1     FS  pass  A Y reached" "snarl__tap_1     S   no signal pin"]
+} -result [list "snarl__maj3i_1   FS  pass  A B CIN Y reached on li1" "snarl__tap_1     S   no signal pin"]
 
 # Driver
 test access-6.1 {the driver fails when openroad is missing} -setup {
@@ -213,7 +335,7 @@ test access-6.10 {a build folder that cannot be made gives one line and exit 1} 
 } -result {1 1 1}
 
 # Driver with a stand-in for openroad, which prints the clean log of
-# snarl__inv_1 and writes an empty router report
+# snarl__maj3i_1 and writes an empty router report
 set standIn [file join $scratch stand-in]
 file mkdir $standIn
 write [file join stand-in openroad] "#!/bin/sh\n: > drc.rpt\ncat '[case access_clean.txt]'\n"
@@ -229,16 +351,17 @@ proc with_stand_in {script} {
 
 test access-7.1 {the driver passes a clean run and writes its report} -body {
     set build [file join $scratch clean]
-    lassign [with_stand_in {drive --build $build --orientations N snarl__inv_1}] code output
-    list $code [regexp {snarl__inv_1 +N +pass +A Y reached} $output] \
+    lassign [with_stand_in {drive --build $build --orientations N snarl__maj3i_1}] code output
+    list $code [regexp {snarl__maj3i_1 +N +pass +A B CIN Y reached on li1} $output] \
         [string match "*access: 1 passed, 0 failed, 0 with no signal pin*" $output] \
         [file exists [file join $build access report.txt]]
 } -result {0 1 1 1}
 
 test access-7.2 {a judge that fails stops the driver with its error and no report} -body {
     set copy [file join $scratch broken]
-    file mkdir [file join $copy access] [file join $copy cells]
+    file mkdir [file join $copy access] [file join $copy cells] [file join $copy layout]
     file copy [file join $root gen] [file join $copy gen]
+    file copy [file join $root layout template.tcl] [file join $copy layout]
     file copy [file join $root cells snarl.tcl] [file join $copy cells]
     file copy [file join $root access run.tcl] [file join $copy access]
 
