@@ -98,6 +98,24 @@ holds a li1 run along its bottom with contacts above it. Every figure of a
 cell script lies on Magic's 5 nm grid, because Magic rounds other figures
 without a warning.
 
+A mirror network drawn with one gate order for both planes splits one input
+pair, and the two gates of that input must be joined inside the cell. Join
+them in li1 where you can, so that the pin stays one li1 shape. Magic writes
+every met1 of a labelled net into the LEF as pin geometry, and a router that
+reaches such a pin on its met1 can close a loop through the cell (OpenRCX
+reports it as RCX-0111). ``snarl__maj3i_1`` splits the A pair (gate order CIN
+A B B' A') and joins A and A' in li1 along the bottom of the p-diffusion
+window, from y = 1.445 to 1.615 um, above the B pad. Its p-side contacts of p2
+and of the supply beside A' sit at y = 1.865 um to stay clear of that run, and
+the B pad stops at y = 1.275 um below it. The n-diffusion window cannot take
+the run, because the B contact's li1 starts at 0.945 um at the lowest and the
+n2 landing's li1 must reach 0.58 um to hold the mcon of the n2 bar, which
+leaves 0.365 um where a li1 line and its spacing need 0.51 um. The LEF of
+``snarl__maj3i_1`` therefore shows pin A on li1 alone, with only the n2 and p2
+bars as met1 under OBS. Pin A is labelled at x = 1.15 um, y = 1.53 um, and its
+li1 holds the via squares of the grid points (1.15, 1.19), (1.15, 1.53),
+(1.61, 1.53) and (2.07, 1.53). Pin B is labelled at (1.61, 1.19).
+
 Magic grows npc 0.1 um round every poly contact, and npc.2 asks 0.27 um
 between the npc of neighbouring cells. Every logic cell therefore carries an
 npc band across its whole width over the contact row, which merges with its
@@ -200,8 +218,9 @@ Pin access
 ----------
 
 Every signal pin of a row cell must be reachable by OpenROAD's detailed router
-in each of the four orientations that rows use (N, FS, FN and S). Sign-off's
-lef check does not judge router access, so you run the project's own test::
+in each of the four orientations that rows use (N, FS, FN and S), on li1
+alone and at a point of the pin grid. Sign-off's lef check does not judge
+router access, so you run the project's own test::
 
     make access
 
@@ -215,6 +234,14 @@ of margin round them. Cells in N and FN are placed in the R0 row, and cells in
 FS and S in the MX row. The ports are placed on the block edges in met2 and
 met3, and ``global_route`` and ``detailed_route`` route the signals on met1 to
 met4. Supplies are not routed.
+
+Before routing, each run prints for every signal pin the layers of its port in
+the cell's LEF and the first site-grid point (left to right, then upwards)
+whose 0.17 um square, the li1 of the kit's L1M1 via, lies wholly inside the
+pin's li1, for example ``access: pin A layers li1 grid 1.150 1.190``. The
+point is in the cell's own coordinates. A flip of a cell that is a whole
+number of sites wide maps the pin grid onto itself, so the same point serves
+all four orientations.
 
 The core origin lies at x = 1.84 um and y = 2.38 um, a multiple of 0.46 um and
 of 0.34 um, so the pin grid of the cell falls on the tracks in every
@@ -230,12 +257,16 @@ met4             0.46, 0.92 um    0.46, 0.92 um    the kit's technology LEF
 
 A run passes only when openroad exits with 0, its log holds no error (an
 unreachable pin stops detailed routing with DRT-0073), detailed routing
-completes, the router's last violation count is 0, every signal net is routed
-and the router's report (``drc.rpt``) holds no violation. A cell with no signal
-pin is reported as "no signal pin", which is neither a pass nor a failure.
-Anything else fails, for example a missing LEF, a missing ``openroad``, a log
-that ends early or a line of the router's report that cannot be read. Each
-cell and orientation gets one line on the terminal and in
+completes, the router's last violation count is 0, every signal net is routed,
+the router's report (``drc.rpt``) holds no violation, and every signal pin has
+exactly one port line that names li1 alone and a grid point. The first pin of
+the list that breaks the last rule is named, for example "A has port geometry
+on met1" or "A holds no 0.17 um square on the site grid". A pass reads, for
+example, "A Y reached on li1". A cell with no signal pin is reported as "no
+signal pin", which is neither a pass nor a failure. Anything else fails, for
+example a missing LEF, a missing ``openroad``, a log that ends early, a port
+line that is missing or cannot be read, or a line of the router's report that
+cannot be read. Each cell and orientation gets one line on the terminal and in
 ``build/access/report.txt``, and a count closes both. ``make access`` fails
 when any run fails, and ``make test`` runs it.
 
@@ -250,20 +281,32 @@ judge itself fails on a run, the driver starts no further run, stops those
 still going, prints the judge's error and exits with 1 without writing a
 report.
 
-The results below come from the ``.ci/run`` of commit f81e219 on a clean
-clone, held to 2 cores, where ``make access`` took 12.9 s.
+The results below come from ``tclsh access/run.tcl`` on the tree of commit
+f3b03fe, two runs at a time, which took 13.7 s.
 
-==============  =======  =======  =======  =======  ============================
+==============  =======  =======  =======  =======  ==================================
 cell            N        FS       FN       S        note
-==============  =======  =======  =======  =======  ============================
+==============  =======  =======  =======  =======  ==================================
 snarl__tap_1    no pin   no pin   no pin   no pin   no signal pin
-snarl__inv_1    pass     pass     pass     pass
-snarl__a21oi_1  pass     pass     pass     pass     A1 reached at x = 1.15 um
-snarl__maj3i_1  pass     pass     pass     pass     A is reached on its met1 bar
-snarl__o21ai_1  pass     pass     pass     pass
+snarl__inv_1    fail     fail     fail     fail     A holds no grid point (Y neither)
+snarl__a21oi_1  fail     fail     fail     fail     A1 holds no grid point, Y has met1
+snarl__maj3i_1  pass     pass     pass     pass     A reached on li1
+snarl__o21ai_1  fail     fail     fail     fail     A1, A2 and Y hold no grid point
 snarl__conb_1   pass     pass     pass     pass     see below
 snarl__fill_1   no pin   no pin   no pin   no pin   no signal pin
-==============  =======  =======  =======  =======  ============================
+==============  =======  =======  =======  =======  ==================================
+
+The three cells that fail route in every orientation, but their pins break the
+port rule. The li1 pads of pins A and Y of ``snarl__inv_1`` span y = 0.78 to
+1.26 um, which misses the square round the track y = 1.19 um by 0.015 um at
+the top and the square round y = 0.85 um by 0.015 um at the bottom, and the
+rest of Y lies off the grid columns. Pin A1 of ``snarl__a21oi_1`` and
+``snarl__o21ai_1`` spans y = 0.865 to 1.195 um, which holds the square of no
+track. Pin Y of ``snarl__a21oi_1`` carries its met1 link of the two planes as
+port geometry. Pin A2 of ``snarl__o21ai_1`` ends at x = 1.675 um, 0.02 um
+short of the square round x = 1.61 um. No part of its Y holds a square,
+because its li1 run spans y = 1.415 to 1.585 um, between the squares of two
+tracks, and its li1 columns lie off the grid columns.
 
 The pins HI and LO of ``snarl__conb_1`` are li1 columns at x = 0.69 um, HI
 from y = 1.285 um up to the PMOS drain and LO from the NMOS drain up to
@@ -273,9 +316,11 @@ dropped its vias at y = 1.87 um on HI and y = 0.51 um on LO.
 Before ``snarl__a21oi_1`` was redrawn, the same test at commit 158e621 failed
 it in every orientation with no access point for A1, because the met1 of Y
 covered the grid point of A1. The router stops at the first pin that it
-cannot reach, so such a line names one pin only. In ``snarl__maj3i_1`` the
-router lands a via on the met1 bar of A in every orientation, never on A's li1
-pads.
+cannot reach, so such a line names one pin only. Before ``snarl__maj3i_1`` was
+redrawn at commit 5f90cda, its pin A was two li1 pads joined by a met1 bar in
+the port, and the router landed a via on that bar in every orientation. The
+test now fails that LEF with "A has port geometry on met1"
+(``tests/cases/access_met1_pin.txt``).
 
 The fault ``access_pin_covered`` draws metal1 over the whole li1 pad of A in a
 copy of ``snarl__inv_1``, and the test must then fail on that cell with "no
