@@ -72,9 +72,9 @@ rect locali 1.525 0.865 1.725 1.275
 #
 # The run lies along the bottom of the p-diffusion window, so the p2 and right
 # supply contacts sit high to stay 0.17 um clear of it. The n-diffusion window
-# cannot take it, because the B contact's li1 starts at 0.945 um at the lowest
-# and the n2 landing's li1 must reach 0.58 um to hold the mcon of the n2 bar,
-# and those 0.365 um are less than the 0.51 um of a li1 line with its spacing.
+# cannot take it. The B contact's li1 starts at 0.945 um at the lowest, and the
+# n2 landing's li1 must reach 0.58 um to hold the mcon of the n2 bar, which
+# leaves 0.365 um where a li1 line and its spacing on both sides need 0.51 um.
 rect locali 0.92 0.865 1.09 1.195
 rect locali 1.065 0.865 1.235 1.615
 rect locali 2.19 0.865 2.36 1.615
