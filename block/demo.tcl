@@ -11,6 +11,9 @@ namespace eval demo {
 # Add a port, a bus when width is above 1
 proc demo::port {direction name {width 1}} {
     variable ports
+    if {[lsearch -exact -index 1 $ports $name] >= 0} {
+        error "demo: port $name is added twice"
+    }
     lappend ports [list $direction $name $width]
 }
 
@@ -115,6 +118,57 @@ proc demo::encoder {} {
     gate snarl__inv_1 encoder_valid A valid_n Y V
 }
 
+# Ripple adder of two operands and a carry in. The carry is a chain of
+# maj3i_1 with every input driven, so, as in the incrementer, an even bit
+# takes true operands and carry and gives the complemented carry, and an odd
+# bit takes complemented operands and carry and gives the true carry.
+proc demo::adder {bits} {
+    if {![string is entier -strict $bits] || $bits < 2} {
+        error "demo: the adder needs a whole number of bits, 2 or more, not \"$bits\""
+    }
+    port input X8 $bits
+    port input Y8 $bits
+    port input C8
+    port output S8 $bits
+    port output CO8
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set next [expr {$bit + 1}]
+        set x X8\[$bit\]
+        set y Y8\[$bit\]
+        set sum S8\[$bit\]
+        if {$bit % 2 == 0} {
+            set carry [expr {$bit == 0 ? "C8" : "adder_carry$bit"}]
+            set out adder_carry_n$next
+            gate snarl__inv_1 adder_bit${bit}_carry_n A $carry Y adder_carry_n$bit
+            gate snarl__maj3i_1 adder_bit${bit}_carry A $x B $y CIN $carry Y $out
+
+            # Sum: sum1 gives the complemented sum when the carry in is set
+            # and 0 otherwise, sum0 gives it when the carry in is clear and 1
+            # otherwise
+            gate snarl__a21oi_1 adder_bit${bit}_sum1 A1 $x A2 $y B1 $out Y adder_sum1_n$bit
+            gate snarl__o21ai_1 adder_bit${bit}_sum0 A1 $x A2 $y B1 $out Y adder_sum0_n$bit
+            gate snarl__a21oi_1 adder_bit${bit}_sum A1 adder_carry_n$bit A2 adder_sum0_n$bit \
+                B1 adder_sum1_n$bit Y $sum
+        } else {
+            set out [expr {$next == $bits ? "CO8" : "adder_carry$next"}]
+            gate snarl__inv_1 adder_bit${bit}_x_n A $x Y adder_x_n$bit
+            gate snarl__inv_1 adder_bit${bit}_y_n A $y Y adder_y_n$bit
+            gate snarl__maj3i_1 adder_bit${bit}_carry A adder_x_n$bit B adder_y_n$bit \
+                CIN adder_carry_n$bit Y $out
+
+            # Sum: the parity of x, y and c equals M(c, !cout, M(x, y, !c)),
+            # and majority is self-dual, so two inverting maj3i_1 give it
+            gate snarl__maj3i_1 adder_bit${bit}_mixed A $x B $y CIN adder_carry_n$bit Y adder_mixed$bit
+            gate snarl__maj3i_1 adder_bit${bit}_sum A adder_carry_n$bit B $out CIN adder_mixed$bit Y $sum
+        }
+    }
+
+    # An even top bit gives the complemented carry
+    if {$bits % 2} {
+        gate snarl__inv_1 adder_carry_out A adder_carry_n$bits Y CO8
+    }
+}
+
 # Write the module
 proc demo::verilog {module} {
     variable ports
@@ -184,6 +238,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         demo::incrementer 16
         demo::encoder
+        demo::adder 8
         snarl::gen::write_file $output [demo::verilog snarl_demo]
     } message]} {
         puts stderr [expr {[string match demo:* $message] ? $message : "demo: $message"}]

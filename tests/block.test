@@ -479,7 +479,7 @@ test flow-liberty {a Liberty without maj3i_1 stops the flow in the floorplan ste
     set build [flow_build liberty]
     file copy -force [liberty_without no_maj3i snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
     lassign [flow_run $build] status output
-    list $status [regexp -line {^block: master snarl__maj3i_1 of 16 instances has no Liberty cell$} $output] \
+    list $status [regexp -line {^block: master snarl__maj3i_1 of 32 instances has no Liberty cell$} $output] \
         [regexp -line {^block: step floorplan failed } $output]
 } -result {1 1 1}
 
@@ -570,6 +570,106 @@ test demo-bus-scalar {the generator refuses a bit select of a single-bit port or
     list [demo_bus 1 {R[0]}] [demo_bus 8 {probe_y[0]}]
 } -result {{1 {demo: instance probe ties A to R[0], but R is no bus port}} {1 {demo: instance probe ties A to probe_y[0], but probe_y is no bus port}}}
 
+# Build an adder of BITS alone, and return the error or the instances
+proc demo_adder {bits} {
+    set saved [list $demo::ports $demo::instances]
+    set demo::ports {}
+    set demo::instances {}
+    try {
+        demo::adder $bits
+        demo::verilog adder
+        return [list 0 $demo::instances]
+    } on error message {
+        return [list 1 $message]
+    } finally {
+        lassign $saved demo::ports demo::instances
+    }
+}
+
+# Simulate an adder of BITS alone against + on every input, and return the
+# testbench's summary line
+proc demo_adder_run {bits} {
+    set saved [list $demo::ports $demo::instances]
+    set demo::ports {}
+    set demo::instances {}
+    try {
+        demo::adder $bits
+        set netlist [file join $::scratch adder$bits.v]
+        set channel [open $netlist w]
+        puts -nonewline $channel [demo::verilog adder]
+        close $channel
+    } finally {
+        lassign $saved demo::ports demo::instances
+    }
+    set bench [file join $::scratch adder${bits}_tb.v]
+    set channel [open $bench w]
+    puts $channel [string map [list @BITS@ $bits @TOP@ [expr {$bits - 1}] @COUNT@ [expr {1 << (2 * $bits + 1)}]] {
+        module adder_tb;
+            reg [@TOP@:0] x, y;
+            reg c;
+            wire [@TOP@:0] s;
+            wire co;
+            integer vector, mismatches;
+            adder dut (.X8(x), .Y8(y), .C8(c), .S8(s), .CO8(co));
+            initial begin
+                mismatches = 0;
+                for (vector = 0; vector < @COUNT@; vector = vector + 1) begin
+                    {x, y, c} = vector;
+                    #1;
+                    if ({co, s} !== x + y + c)
+                        mismatches = mismatches + 1;
+                end
+                $display("adder: @BITS@ bits, %0d vectors, %0d mismatches", vector, mismatches);
+            end
+        endmodule
+    }]
+    close $channel
+    set image [file join $::scratch adder$bits.vvp]
+    exec iverilog -g2005 -o $image -s adder_tb \
+        {*}[glob -directory [file join $::root verilog] snarl__*.v] $netlist $bench 2>@1
+    return [lsearch -inline -regexp [split [exec vvp -n $image] \n] {^adder: }]
+}
+
+test demo-adder-bits {the adder generator refuses fewer than 2 bits and takes 2} -body {
+    list [demo_adder 1] [lindex [demo_adder 2] 0]
+} -result {{1 {demo: the adder needs a whole number of bits, 2 or more, not "1"}} 0}
+
+test demo-adder-not-whole {the adder generator refuses a width that is no whole number} -body {
+    lmap bits {0 -8 2.5 eight {}} {demo_adder $bits}
+} -result {{1 {demo: the adder needs a whole number of bits, 2 or more, not "0"}} {1 {demo: the adder needs a whole number of bits, 2 or more, not "-8"}} {1 {demo: the adder needs a whole number of bits, 2 or more, not "2.5"}} {1 {demo: the adder needs a whole number of bits, 2 or more, not "eight"}} {1 {demo: the adder needs a whole number of bits, 2 or more, not ""}}}
+
+test demo-adder-function {adders of an even and an odd width add on every input} -body {
+    list [demo_adder_run 2] [demo_adder_run 3]
+} -result {{adder: 2 bits, 32 vectors, 0 mismatches} {adder: 3 bits, 128 vectors, 0 mismatches}}
+
+test demo-adder-majority {every maj3i_1 of the 8-bit adder has three inputs driven by ports or gates, none by a tie} -body {
+    lassign [demo_adder 8] failed instances
+    set majorities 0
+    set tied {}
+    foreach instance $instances {
+        lassign $instance cell name pins
+        if {$cell ne "snarl__maj3i_1"} {
+            continue
+        }
+        incr majorities
+        foreach {pin net} $pins {
+            if {$pin ne "Y" && [string match tie* $net]} {
+                lappend tied $name/$pin
+            }
+        }
+    }
+    list $failed [llength $instances] $majorities $tied
+} -result {0 40 16 {}}
+
+test demo-port-twice {the generator refuses a port added twice} -setup {
+    set saved [list $demo::ports $demo::instances]
+} -body {
+    demo::port input twice
+    demo::port output twice
+} -cleanup {
+    lassign $saved demo::ports demo::instances
+} -returnCodes error -result {demo: port twice is added twice}
+
 # Run the generator on OUTPUT and return its exit code and output
 proc demo_run {output} {
     set code [catch {exec [info nameofexecutable] [file join $::root block demo.tcl] $output 2>@1} text]
@@ -603,19 +703,19 @@ test demo-unwritable {a path that cannot be opened gives one line and exit 1} -b
 # Testbench verdicts
 test testbench-clean {every vector checked with no mismatch passes} -body {
     testbench::judge [read_file [case testbench_clean.txt]]
-} -result 131328
+} -result 262400
 
 test testbench-one-mismatch {one mismatch fails} -body {
     testbench::judge [read_file [case testbench_one_mismatch.txt]]
-} -returnCodes error -result {testbench: 1 mismatches in 131328 vectors}
+} -returnCodes error -result {testbench: 1 mismatches in 262400 vectors}
 
 test testbench-short {one vector short of the count fails} -body {
     testbench::judge [read_file [case testbench_short.txt]]
-} -returnCodes error -result {testbench: checked 131327 vectors, expected 131328}
+} -returnCodes error -result {testbench: checked 262399 vectors, expected 262400}
 
 test testbench-long {one vector over the count fails} -body {
     testbench::judge [read_file [case testbench_long.txt]]
-} -returnCodes error -result {testbench: checked 131329 vectors, expected 131328}
+} -returnCodes error -result {testbench: checked 262401 vectors, expected 262400}
 
 test testbench-truncated {a run that stops before its summary fails} -body {
     testbench::judge [read_file [case testbench_truncated.txt]]
