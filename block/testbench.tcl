@@ -1,8 +1,8 @@
 # snarl_demo testbench run
 
 namespace eval testbench {
-    # Incrementer inputs and requests, each checked once
-    variable expected [expr {131072 + 256}]
+    # Incrementer inputs, requests and adder inputs, each checked once
+    variable expected [expr {131072 + 256 + 131072}]
 }
 
 # Judge the printed output of one run; return the count or raise an error
