@@ -36,4 +36,39 @@ set spef [file join $folder $design.spef]
 write_spef $spef
 read_spef $spef
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
+
+# Worst delay of the adder alone. An empty port list would time the whole
+# block, so it stops the step. The path is read before report_checks,
+# because reading it afterwards crashed OpenROAD 26Q2.
+set adderInputs [get_ports -quiet {X8[*] Y8[*] C8}]
+set adderOutputs [get_ports -quiet {S8[*] CO8}]
+if {![llength $adderInputs] || ![llength $adderOutputs]} {
+    error "block: $design has no adder ports X8, Y8, C8, S8 and CO8"
+}
+set adderPath [lindex [find_timing_paths -path_delay max -from $adderInputs -to $adderOutputs] 0]
+if {$adderPath eq ""} {
+    error "block: no timed path from the adder's inputs to its outputs"
+}
+set adderEnd [lindex [get_property $adderPath points] end]
+set adderDelay [format "block: adder worst delay %.4f ns, %s to %s" [get_property $adderEnd arrival] \
+    [get_full_name [get_property $adderPath startpoint]] [get_full_name [get_property $adderEnd pin]]]
+report_checks -path_delay max -from $adderInputs -to $adderOutputs -fields {slew cap input_pins} -digits 4
+puts $adderDelay
+
+# Cell area of the adder's instances
+set block [ord::get_db_block]
+set units [$block getDefUnits]
+set adderCells 0
+set adderArea 0.0
+foreach instance [$block getInsts] {
+    if {[string match adder_* [$instance getName]]} {
+        set master [$instance getMaster]
+        incr adderCells
+        set adderArea [expr {$adderArea + double([$master getWidth]) * [$master getHeight] / $units / $units}]
+    }
+}
+if {!$adderCells} {
+    error "block: $design has no instance named adder_*"
+}
+puts [format "block: adder %d cells, %.4f um2" $adderCells $adderArea]
 puts "block: wrote $design.odb"
