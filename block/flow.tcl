@@ -6,6 +6,7 @@ set folder [expr {[info exists env(SNARL_BLOCK)] && $env(SNARL_BLOCK) ne ""
     ? [file normalize $env(SNARL_BLOCK)] : [file join $build block]}]
 set design snarl_demo
 source [file join $root block gds.tcl]
+source [file join $root block extraction.tcl]
 
 proc fail {message} {
     puts "block: $message"
@@ -79,7 +80,7 @@ foreach {step command} $steps {
     close $channel
 
     # Judge the step by its exit status, its closing line and, for the
-    # stream, its log and its GDS
+    # finish, its extraction and, for the stream, its log and its GDS
     set faults {}
     if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         lappend faults "[lindex $command 0] exited with status [lindex [dict get $options -errorcode] 2]"
@@ -87,6 +88,9 @@ foreach {step command} $steps {
         lappend faults $message
     } elseif {![regexp -line {^(block|stream): wrote } $text]} {
         lappend faults "the log has no line that names what the step wrote"
+    }
+    if {$step eq "finish"} {
+        lappend faults {*}[extraction::finish_faults $text]
     }
     if {$step eq "stream"} {
         lappend faults {*}[gds::stream_faults $text $cells $build $run $design]

@@ -9,6 +9,7 @@ set root [file dirname $testsDirectory]
 source [file join $root block testbench.tcl]
 source [file join $root block demo.tcl]
 source [file join $root block gds.tcl]
+source [file join $root block extraction.tcl]
 
 set scratch [file join $root build test block]
 file delete -force $scratch
@@ -442,6 +443,52 @@ test stream-faults-truncated {the stream step names the GDS of a cell that Magic
     {Magic: Calma output error:  Structure end definition not found at GDS file position 1331} \
     {Magic: Calma output error:  Can't write cell from vendor GDS.  Using magic's internal definition} \
     "Magic could not read the GDS of snarl__inv_1, [file join build gds snarl__inv_1.gds]"]
+
+# Finish log
+proc finish_log {name} {
+    return [join [lsearch -all -inline -not -glob [split [read_file [case $name]] \n] #*] \n]
+}
+
+set loopLines {
+    {[WARNING RCX-0111] Net 54 X8[0] has a loop at x=48.99um y=5.71um , on iterm adder_bit0_carry/A.}
+    {[WARNING RCX-0111] Net 61 X8[7] has a loop at x=61.87um y=5.78um , on iterm adder_bit7_mixed/A.}
+}
+
+# The clean finish log with LINES put in before the end of the extraction
+proc finish_with {lines} {
+    return [string map [list "\[INFO RCX-0040\]" "[join $lines \n]\n\[INFO RCX-0040\]"] [finish_log finish_clean.txt]]
+}
+
+test finish-clean {the finish log of a block without loops passes} -body {
+    extraction::finish_faults [finish_log finish_clean.txt]
+} -result {}
+
+test finish-loop {OpenRCX's loop warnings on maj3i_1 pin A fail, each naming its net and pin} -body {
+    extraction::finish_faults [finish_log finish_rcx_loop.txt]
+} -result {{OpenRCX: net X8[0] has a loop on pin adder_bit0_carry/A at x=48.99um y=5.71um, so its parasitics are wrong} {OpenRCX: net X8[3] has a loop on pin adder_bit3_mixed/A at x=48.99um y=15.30um, so its parasitics are wrong} {OpenRCX: net X8[3] has a loop on pin adder_bit3_mixed/A at x=48.07um y=15.31um, so its parasitics are wrong} {OpenRCX: net X8[7] has a loop on pin adder_bit7_mixed/A at x=61.87um y=5.78um, so its parasitics are wrong}}
+
+test finish-two-loops {two loop warnings are both named, in either order} -body {
+    list [extraction::finish_faults [finish_with $loopLines]] \
+        [extraction::finish_faults [finish_with [lreverse $loopLines]]]
+} -result {{{OpenRCX: net X8[0] has a loop on pin adder_bit0_carry/A at x=48.99um y=5.71um, so its parasitics are wrong} {OpenRCX: net X8[7] has a loop on pin adder_bit7_mixed/A at x=61.87um y=5.78um, so its parasitics are wrong}} {{OpenRCX: net X8[7] has a loop on pin adder_bit7_mixed/A at x=61.87um y=5.78um, so its parasitics are wrong} {OpenRCX: net X8[0] has a loop on pin adder_bit0_carry/A at x=48.99um y=5.71um, so its parasitics are wrong}}}
+
+test finish-garbled {a loop warning in another wording fails and is quoted} -body {
+    extraction::finish_faults [finish_with {{[WARNING RCX-0111] Net 54 X8[0] loops on iterm adder_bit0_carry/A.}}]
+} -result {{OpenRCX: a loop warning that cannot be read: [WARNING RCX-0111] Net 54 X8[0] loops on iterm adder_bit0_carry/A.}}
+
+test finish-truncated {a finish log without its closing line fails} -body {
+    set text [finish_log finish_clean.txt]
+    extraction::finish_faults [string range $text 0 [string first "block: wrote" $text]-1]
+} -result {{the log has no closing line, OpenROAD stopped early}}
+
+test finish-cut-in-extraction {a finish log that stops inside the extraction fails twice} -body {
+    set text [finish_log finish_clean.txt]
+    extraction::finish_faults [string range $text 0 [string first "\[INFO RCX-0045\]" $text]-1]
+} -result {{the log has no end of the extraction} {the log has no closing line, OpenROAD stopped early}}
+
+test finish-empty {an empty finish log fails} -body {
+    extraction::finish_faults ""
+} -result {{the log has no end of the extraction} {the log has no closing line, OpenROAD stopped early}}
 
 # Flow refusals, each before the routed block is touched
 test flow-truncated-gds {a cell GDS cut to half its size stops the flow before any step} -body {
