@@ -2,9 +2,10 @@ Demonstration block
 ===================
 
 ``snarl_demo`` is the block that shows the SNARL rows in use. It holds a
-16-bit incrementer (S[15:0] = A[15:0] + CI, with carry out CO) and an 8-bit
+16-bit incrementer (S[15:0] = A[15:0] + CI, with carry out CO), an 8-bit
 priority encoder (Y is the index of the highest set request of R[7:0], and
-V is set when any request is). It is built from SNARL cells only, placed and
+V is set when any request is) and an 8-bit ripple adder ({CO8, S8[7:0]} =
+X8[7:0] + Y8[7:0] + C8). It is built from SNARL cells only, placed and
 routed by OpenROAD on ``snarl_site``, streamed to GDS by Magic, and signed off
 by the routed check of ``signoff run signoff/snarl.toml``, which runs the
 kit's DRC (Magic's full rules and the KLayout deck) and LVS on it.
@@ -30,7 +31,15 @@ CO          output     1       carry out of A + CI
 R           input      8       requests, R[7] highest
 Y           output     3       index of the highest set request, 0 when none
 V           output     1       set when any request is set
+X8          input      8       first adder operand
+Y8          input      8       second adder operand
+C8          input      1       adder carry in
+S8          output     8       X8 + Y8 + C8, low 8 bits
+CO8         output     1       carry out of X8 + Y8 + C8
 ==========  =========  ======  ===========================================
+
+The adder's operands carry the suffix 8 because the encoder's output is
+already named Y.
 
 Netlist
 -------
@@ -77,23 +86,50 @@ gate is tied to a rail: constants come from ``snarl__conb_1``.
 ==============  =====  ============================================================
 cell            count  where it sits and why
 ==============  =====  ============================================================
-snarl__maj3i_1  16     the carry of each incrementer bit, always with one input
-                       tied by conb_1 (low on even bits, high on odd bits)
-snarl__a21oi_1  13     the sum of each odd bit (8), two stages of the Y[0] chain,
-                       and three NANDs with B1 tied low (Y[2], Y[1] and the low
-                       half of V)
-snarl__o21ai_1  15     the XNOR of each even bit (8), the middle of Y[1], one
-                       stage of the Y[0] chain, and five NORs with B1 tied high
-snarl__inv_1    21     the sum of each even bit (8), the operand of each odd bit
-                       (8), three request inverters, Y[0] and V
+snarl__maj3i_1  32     the carry of each incrementer bit, always with one input
+                       tied by conb_1 (low on even bits, high on odd bits), and
+                       the carry of each adder bit and the two sum majorities of
+                       each odd adder bit (16), with every input driven
+snarl__a21oi_1  21     the sum of each odd incrementer bit (8), two stages of the
+                       Y[0] chain, three NANDs with B1 tied low (Y[2], Y[1] and
+                       the low half of V), and two in each even adder bit (8)
+snarl__o21ai_1  19     the XNOR of each even incrementer bit (8), the middle of
+                       Y[1], one stage of the Y[0] chain, five NORs with B1 tied
+                       high, and one in each even adder bit (4)
+snarl__inv_1    33     the sum of each even incrementer bit (8), the operand of
+                       each odd incrementer bit (8), three request inverters,
+                       Y[0], V, the carry in of each even adder bit (4) and the
+                       operands of each odd adder bit (8)
 snarl__conb_1   3      ties: one for bits 0 to 7, one for bits 8 to 15 and one
                        for the encoder
-snarl__tap_1    9      endcaps and taps, inserted by the flow
-snarl__fill_1   137    gaps between cells, inserted by the flow
+snarl__tap_1    13     endcaps and taps, inserted by the flow
+snarl__fill_1   224    gaps between cells, inserted by the flow
 ==============  =====  ============================================================
 
-``snarl__maj3i_1`` is used only with a tied input here. Its full majority
-(the carry of an adder) is not part of this block.
+The adder uses ``snarl__maj3i_1`` as a full majority. Its carry is a chain
+of maj3i_1 with all three inputs driven, and because maj3i_1 inverts and
+majority is self-dual, the polarity alternates as in the incrementer. An
+even bit takes X8, Y8 and the true carry and gives the complemented carry,
+and an odd bit takes the complemented operands and carry and gives the true
+carry. Each bit has five cells:
+
+====  ======================================  =====  ==================================
+bit   cells                                   sites  sum
+====  ======================================  =====  ==================================
+even  maj3i_1 (carry), inv_1 on the carry     21     a21oi_1 gives !S when the carry
+      in, a21oi_1 and o21ai_1 on X8, Y8 and          in is set and o21ai_1 when it is
+      the complemented carry out, a21oi_1            clear, and the last a21oi_1 picks
+      (sum)                                          one
+odd   inv_1 on X8 and on Y8, maj3i_1          24     S is the majority of the carry in,
+      (carry), two maj3i_1 (sum)                     the complemented carry out and the
+                                                     majority of X8, Y8 and the
+                                                     complemented carry in
+====  ======================================  =====  ==================================
+
+The eight bits take 40 cells and 180 sites (197.064 um2), with 16 maj3i_1.
+``demo::adder`` refuses a width that is not a whole number of at least 2
+bits, because a 1-bit port is no bus. When the top bit is even, an inverter
+gives CO8.
 
 Testbench
 ---------
@@ -101,13 +137,14 @@ Testbench
 ``block/snarl_demo_tb.v`` runs ``block/snarl_demo.v`` with the committed cell
 models in ``verilog/`` against the behavioural model ``block/snarl_demo_ref.v``,
 which is written with ``+`` and a loop and shares nothing with the netlist.
-It applies all 131,072 values of A and CI and then all 256 requests, prints
-its progress every 32,768 vectors and closes with the count::
+It applies all 131,072 values of A and CI, then all 256 requests, then all
+131,072 values of X8, Y8 and C8, prints its progress every 32,768 vectors
+and closes with the count::
 
     tclsh block/testbench.tcl      # or make testbench
 
 The command compiles with Icarus Verilog, runs ``vvp`` and passes only when
-the summary line is present, counts exactly 131,328 vectors and reports no
+the summary line is present, counts exactly 262,400 vectors and reports no
 mismatch. The planted case ``tests/faults/demo_wrong_connection.patch`` joins
 input A1 of the bit 6 XNOR to A[7] instead of A[6], and sign-off's faults
 check runs the testbench on a patched copy, which must fail. Icarus ignores
@@ -135,7 +172,8 @@ place       openroad  global placement, pins, detailed placement
 route       openroad  global and detailed routing on met1 to met4, fails on
                       any violation that the router leaves, then fillers
 finish      openroad  ``snarl_demo.odb``, ``.def``, routed Verilog, reports,
-                      antenna check, extraction and timing
+                      antenna check, extraction, timing of the block and of
+                      the adder alone, and the adder's cell area
 stream      magic     ``snarl_demo.gds`` from the DEF and the cells' GDS
 ==========  ========  =====================================================
 
@@ -158,6 +196,8 @@ an input pin open, undriven or tied to   floorplan   the instance, pin and net
 a rail, or a net with two drivers
 an output port that nothing drives       floorplan   the port and its net
 an input port that reaches no gate       floorplan   the port and its net
+a loop of a net's routes on a pin        finish      the net, the pin and the
+(OpenRCX warning RCX-0111)                           place
 an error or warning line in Magic's log  stream      the line and the cell's GDS
 a streamed GDS that is not whole or      stream      the GDS and the structure
 lacks the design or a cell that the DEF
@@ -174,8 +214,12 @@ status 0. The flow therefore walks every cell GDS record by record before
 the first step, reads Magic's log after the stream step, and walks the
 written GDS, which must end in ENDLIB and hold a structure for the design,
 for every cell that the DEF places and for every structure it references.
-``tests/block.test`` holds a case for each fault, including Magic's own logs
-of a run with a GDS cut short and of a run with a GDS missing.
+OpenRCX warns with RCX-0111 when the routes of a net close a loop on a pin,
+and then writes parasitics for that net that are wrong, so the flow reads
+the finish log and stops on any such warning. ``tests/block.test`` holds a
+case for each fault, including Magic's own logs of a run with a GDS cut
+short and of a run with a GDS missing, and OpenROAD's finish logs of a run
+with loops on pin A of maj3i_1 and of a run without.
 
 The connection check names each fault, for example ``instance second pin B1
 is not connected``. It is needed because sign-off's LVS compares the layout
@@ -217,7 +261,8 @@ Results
 The figures below come from ``make block`` on commit 40365a1, and the
 verdicts from the ``make test`` run of that commit. The ``.ci/run`` of commit
 f81e219 on a clean clone, held to 2 cores, gave the same figures and
-verdicts, and its block flow took 17 s.
+verdicts, and its block flow took 17 s. They predate the adder, whose
+figures are given under Adder below.
 
 =====================  ===================================================
 figure                 value
@@ -256,3 +301,28 @@ default CIN to Y cell_fall table of maj3i_1 at the 0.2968 ns input slew and
 0.0074 pF load that OpenSTA reports for ``bit1_carry`` gives 0.1672 ns,
 against OpenSTA's 0.1670 ns. The delay has not been simulated in ngspice on
 the extracted block.
+
+Adder
+~~~~~
+
+The figures below come from ``tclsh block/flow.tcl`` on commit cdb092c. Its
+finish step failed on four RCX-0111 warnings, all on pin A of maj3i_1, for
+the nets X8[0], X8[3] and X8[7], so the block was not streamed and the
+delays are timed with the parasitics that OpenRCX wrote for those three
+nets, which are wrong. The finish step prints the adder's worst delay and
+cell area itself, from ``report_checks`` between the adder's ports and from
+the masters of the instances named ``adder_*``.
+
+=====================  ===================================================
+figure                 value
+=====================  ===================================================
+adder cells            40: 16 maj3i_1, 12 inv_1, 8 a21oi_1, 4 o21ai_1
+adder cell area        197.064 um2 (180 sites)
+adder worst delay, tt  2.979 ns, X8[0] to S8[7] through all eight carries
+block cells            108 logic and tie cells, 13 taps, 224 fillers
+block cell area        503.608 um2 of logic and tie cells, 532 um2 with taps
+rows                   5 rows of 142 sites (65.32 um)
+block worst delay, tt  3.662 ns, A[0] to S[15]
+testbench              262,400 vectors, 0 mismatches, on the committed
+                       netlist and on the routed one
+=====================  ===================================================
