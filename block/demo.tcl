@@ -142,9 +142,9 @@ proc demo::adder {bits} {
             gate snarl__inv_1 adder_bit${bit}_carry_n A $carry Y adder_carry_n$bit
             gate snarl__maj3i_1 adder_bit${bit}_carry A $x B $y CIN $carry Y $out
 
-            # Sum: sum1 gives the complemented sum when the carry in is set
-            # and 0 otherwise, sum0 gives it when the carry in is clear and 1
-            # otherwise
+            # Pick the sum. sum1 gives the complemented sum when the carry in
+            # is set and 0 otherwise, sum0 gives it when the carry in is clear
+            # and 1 otherwise.
             gate snarl__a21oi_1 adder_bit${bit}_sum1 A1 $x A2 $y B1 $out Y adder_sum1_n$bit
             gate snarl__o21ai_1 adder_bit${bit}_sum0 A1 $x A2 $y B1 $out Y adder_sum0_n$bit
             gate snarl__a21oi_1 adder_bit${bit}_sum A1 adder_carry_n$bit A2 adder_sum0_n$bit \
@@ -156,14 +156,15 @@ proc demo::adder {bits} {
             gate snarl__maj3i_1 adder_bit${bit}_carry A adder_x_n$bit B adder_y_n$bit \
                 CIN adder_carry_n$bit Y $out
 
-            # Sum: the parity of x, y and c equals M(c, !cout, M(x, y, !c)),
-            # and majority is self-dual, so two inverting maj3i_1 give it
+            # Form the sum from two more majorities. The parity of x, y and c
+            # equals M(c, !cout, M(x, y, !c)), and majority is self-dual, so
+            # two inverting maj3i_1 give it.
             gate snarl__maj3i_1 adder_bit${bit}_mixed A $x B $y CIN adder_carry_n$bit Y adder_mixed$bit
             gate snarl__maj3i_1 adder_bit${bit}_sum A adder_carry_n$bit B $out CIN adder_mixed$bit Y $sum
         }
     }
 
-    # An even top bit gives the complemented carry
+    # Invert the carry out of an even top bit
     if {$bits % 2} {
         gate snarl__inv_1 adder_carry_out A adder_carry_n$bits Y CO8
     }

@@ -37,9 +37,9 @@ write_spef $spef
 read_spef $spef
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
 
-# Worst delay of the adder alone. An empty port list would time the whole
-# block, so it stops the step. The path is read before report_checks,
-# because reading it afterwards crashed OpenROAD 26Q2.
+# Time the adder alone. An empty port list would time the whole block, so
+# it stops the step. The path is read before report_checks, because reading
+# it afterwards crashed OpenROAD 26Q2.
 set adderInputs [get_ports -quiet {X8[*] Y8[*] C8}]
 set adderOutputs [get_ports -quiet {S8[*] CO8}]
 if {![llength $adderInputs] || ![llength $adderOutputs]} {
@@ -55,7 +55,7 @@ set adderDelay [format "block: adder worst delay %.4f ns, %s to %s" [get_propert
 report_checks -path_delay max -from $adderInputs -to $adderOutputs -fields {slew cap input_pins} -digits 4
 puts $adderDelay
 
-# Cell area of the adder's instances
+# Sum the cell area of the adder's instances
 set block [ord::get_db_block]
 set units [$block getDefUnits]
 set adderCells 0

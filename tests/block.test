@@ -454,7 +454,7 @@ set loopLines {
     {[WARNING RCX-0111] Net 61 X8[7] has a loop at x=61.87um y=5.78um , on iterm adder_bit7_mixed/A.}
 }
 
-# The clean finish log with LINES put in before the end of the extraction
+# Put LINES into the clean finish log before the end of the extraction
 proc finish_with {lines} {
     return [string map [list "\[INFO RCX-0040\]" "[join $lines \n]\n\[INFO RCX-0040\]"] [finish_log finish_clean.txt]]
 }
