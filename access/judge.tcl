@@ -239,6 +239,57 @@ namespace eval access {
         return [dict create verdict fail pins {} reason $reason]
     }
 
+    # Cells whose pins signoff/pending lists as a known miss
+    proc listed {path} {
+        if {![file isfile $path] || [catch {open $path} channel]} {
+            error "no list of open items at $path"
+        }
+        set text [read $channel]
+        close $channel
+        set cells {}
+        foreach line [split $text \n] {
+            if {[regexp {^library:pins:(\S+)\s+listed miss: \S} $line -> cell]} {
+                if {$cell in $cells} {
+                    error "$path lists library:pins:$cell twice"
+                }
+                lappend cells $cell
+            } elseif {[regexp {^library:pins:} $line]} {
+                error "$path: cannot read the pin row \"$line\""
+            }
+        }
+        return $cells
+    }
+
+    # Sort the judged runs into counts and the faults that fail the test. A
+    # failing run of a listed cell is a listed miss, and a listed cell with
+    # no failing run must lose its row.
+    proc tally {runs results listed} {
+        set counts [dict create pass 0 fail 0 listed 0 nopin 0]
+        set failing {}
+        foreach run $runs result $results {
+            lassign $run cell orientation
+            set verdict [dict get $result verdict]
+            if {$verdict eq "fail" && $cell in $listed} {
+                set verdict listed
+                lappend failing $cell
+            }
+            dict incr counts $verdict
+        }
+        set faults {}
+        if {[dict get $counts fail]} {
+            lappend faults "[dict get $counts fail] of [llength $runs] runs failed"
+        }
+        if {[dict get $counts pass] + [dict get $counts listed] + [dict get $counts nopin] == 0} {
+            lappend faults "no run passed"
+        }
+        foreach cell [lsort -unique [lmap run $runs {lindex $run 0}]] {
+            if {$cell in $listed && $cell ni $failing} {
+                lappend faults "$cell passes, so its row library:pins:$cell in signoff/pending must go"
+            }
+        }
+        return [list $counts $faults]
+    }
+
     # One report line for a cell and orientation
     proc line {cell orientation result} {
         set word [dict get {pass pass fail fail nopin {no signal pin}} [dict get $result verdict]]

@@ -73,6 +73,11 @@ if {[catch {snarl::gen::check_folder $folder} message]} {
     refuse $message
 }
 
+# Read the cells whose pins are a listed miss
+if {[catch {access::listed [file join $root signoff pending]} listed]} {
+    refuse $listed
+}
+
 # Check the tool before any run
 set openroad [auto_execok openroad]
 if {$openroad eq ""} {
@@ -231,21 +236,26 @@ if {$failure ne ""} {
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # Write the report and the count
-set counts [dict create pass 0 fail 0 nopin 0]
+set ordered {}
+for {set index 0} {$index < [llength $runs]} {incr index} {
+    lappend ordered [dict get $results $index]
+}
+lassign [access::tally $runs $ordered $listed] counts faults
 set out [open $reportPath.tmp w]
 puts $out "# Pin access report, written by tclsh access/run.tcl"
-for {set index 0} {$index < [llength $runs]} {incr index} {
-    lassign [lindex $runs $index] cell orientation
-    set result [dict get $results $index]
-    dict incr counts [dict get $result verdict]
+foreach run $runs result $ordered {
+    lassign $run cell orientation
     puts $out [access::line $cell $orientation $result]
 }
 set summary "[dict get $counts pass] passed, [dict get $counts fail] failed"
-set nopin [dict get $counts nopin]
-set closing "access: $summary, $nopin with no signal pin"
+append summary ", [dict get $counts listed] listed misses"
+set closing "access: $summary, [dict get $counts nopin] with no signal pin"
 puts $out $closing
 close $out
 file rename -force $reportPath.tmp $reportPath
 puts $closing
+foreach fault $faults {
+    puts "access: $fault"
+}
 puts [format "access: %.1f s wall time, report in %s" $seconds $reportPath]
-exit [expr {[dict get $counts fail] || [dict get $counts pass] + $nopin == 0 ? 1 : 0}]
+exit [expr {[llength $faults] ? 1 : 0}]

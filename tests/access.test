@@ -292,8 +292,8 @@ test access-6.1 {the driver fails when openroad is missing} -setup {
 } -result {1 {access: openroad is not installed}}
 
 test access-6.2 {the driver fails on a missing LEF} -body {
-    lassign [drive --build $scratch --orientations N snarl__inv_1] code output
-    list $code [regexp {snarl__inv_1 +N +fail .*does not exist} $output] \
+    lassign [drive --build $scratch --orientations N snarl__maj3i_1] code output
+    list $code [regexp {snarl__maj3i_1 +N +fail .*does not exist} $output] \
         [regexp {access: 0 passed, 1 failed} $output]
 } -result {1 1 1}
 
@@ -353,14 +353,16 @@ test access-7.1 {the driver passes a clean run and writes its report} -body {
     set build [file join $scratch clean]
     lassign [with_stand_in {drive --build $build --orientations N snarl__maj3i_1}] code output
     list $code [regexp {snarl__maj3i_1 +N +pass +A B CIN Y reached on li1} $output] \
-        [string match "*access: 1 passed, 0 failed, 0 with no signal pin*" $output] \
+        [string match "*access: 1 passed, 0 failed, 0 listed misses, 0 with no signal pin*" $output] \
         [file exists [file join $build access report.txt]]
 } -result {0 1 1 1}
 
 test access-7.2 {a judge that fails stops the driver with its error and no report} -body {
     set copy [file join $scratch broken]
-    file mkdir [file join $copy access] [file join $copy cells] [file join $copy layout]
+    file mkdir [file join $copy access] [file join $copy cells] [file join $copy layout] \
+        [file join $copy signoff]
     file copy [file join $root gen] [file join $copy gen]
+    file copy [file join $root signoff pending] [file join $copy signoff]
     file copy [file join $root layout template.tcl] [file join $copy layout]
     file copy [file join $root cells snarl.tcl] [file join $copy cells]
     file copy [file join $root access run.tcl] [file join $copy access]
@@ -381,5 +383,50 @@ test access-7.2 {a judge that fails stops the driver with its error and no repor
         [file exists [file join $build access snarl__inv_1-FS access.log]]
 } -result {1 {access: 4 runs of openroad, 1 at a time
 access: the judge failed on snarl__inv_1 N: planted judge failure} 0 0}
+
+# Listed misses
+set pendingHead "# open items\n\nsnarl:goals:x    listed miss: a figure\n"
+
+test access-10.1 {the pin rows of the open items are read} -body {
+    access::listed [write pending.txt "$pendingHead\nlibrary:pins:snarl__inv_1    listed miss: A off the grid\nlibrary:pins:snarl__o21ai_1  listed miss: Y on met1\n"]
+} -result {snarl__inv_1 snarl__o21ai_1}
+
+test access-10.2 {a pin row without its reason fails} -body {
+    access::listed [write pending.txt "library:pins:snarl__inv_1    A off the grid\n"]
+} -returnCodes error -match glob -result {*cannot read the pin row "library:pins:snarl__inv_1    A off the grid"}
+
+test access-10.3 {a pin row given twice fails} -body {
+    access::listed [write pending.txt "library:pins:snarl__inv_1  listed miss: a\nlibrary:pins:snarl__inv_1  listed miss: b\n"]
+} -returnCodes error -match glob -result {*lists library:pins:snarl__inv_1 twice}
+
+test access-10.4 {a missing list of open items fails} -body {
+    access::listed [file join $scratch none.txt]
+} -returnCodes error -match glob -result {no list of open items at *none.txt}
+
+set passRun [dict create verdict pass pins A reason "A reached on li1"]
+set failRun [dict create verdict fail pins {} reason "A holds no 0.17 um square on the site grid"]
+set nopinRun [dict create verdict nopin pins {} reason "no signal pin"]
+
+test access-10.5 {a failing run of a listed cell is a listed miss} -body {
+    access::tally {{snarl__inv_1 N} {snarl__inv_1 FS} {snarl__maj3i_1 N}} \
+        [list $failRun $passRun $passRun] snarl__inv_1
+} -result {{pass 2 fail 0 listed 1 nopin 0} {}}
+
+test access-10.6 {one failing run of a cell that is not listed fails, in either order} -body {
+    list [access::tally {{snarl__o21ai_1 N} {snarl__o21ai_1 FS}} [list $failRun $passRun] snarl__inv_1] \
+        [access::tally {{snarl__o21ai_1 N} {snarl__o21ai_1 FS}} [list $passRun $failRun] snarl__inv_1]
+} -result [lrepeat 2 {{pass 1 fail 1 listed 0 nopin 0} {{1 of 2 runs failed}}}]
+
+test access-10.7 {a listed cell that passes every run must lose its row} -body {
+    access::tally {{snarl__inv_1 N} {snarl__inv_1 FS}} [list $passRun $passRun] snarl__inv_1
+} -result {{pass 2 fail 0 listed 0 nopin 0} {{snarl__inv_1 passes, so its row library:pins:snarl__inv_1 in signoff/pending must go}}}
+
+test access-10.8 {runs with no pass fail} -body {
+    access::tally {} {} {}
+} -result {{pass 0 fail 0 listed 0 nopin 0} {{no run passed}}}
+
+test access-10.9 {cells with no signal pin alone pass} -body {
+    access::tally {{snarl__tap_1 N}} [list $nopinRun] {}
+} -result {{pass 0 fail 0 listed 0 nopin 1} {}}
 
 cleanupTests
