@@ -634,7 +634,80 @@ test testbench-empty {no output fails} -body {
 } -returnCodes error -result {testbench: no summary line, the run stopped early}
 
 test testbench-missing-netlist {a missing netlist fails before compiling} -body {
-    testbench::run $::root [file join $::scratch none.v] $::scratch
+    testbench::run $::root [testbench::options $::root [list [file join $::scratch none.v]]] $::scratch
 } -returnCodes error -result "testbench: no netlist [file join $::scratch none.v]"
+
+test testbench-wrong-count {a count one under or over the expected one fails} -body {
+    set text [read_file [case testbench_clean.txt]]
+    list [catch {testbench::judge $text 131327} one] $one [catch {testbench::judge $text 131329} two] $two
+} -result {1 {testbench: checked 131328 vectors, expected 131327} 1 {testbench: checked 131328 vectors, expected 131329}}
+
+# Testbench options
+test testbench-defaults {the options default to snarl_demo's netlist, bench, model and count} -body {
+    testbench::options $::root {}
+} -result [list netlist [file join $::root block snarl_demo.v] bench [file join $::root block snarl_demo_tb.v] \
+    model [file join $::root block snarl_demo_ref.v] top snarl_demo count 131328]
+
+test testbench-netlist-alone {a netlist given alone replaces only the netlist} -body {
+    set options [testbench::options $::root [list [case adder4.v]]]
+    list [dict get $options netlist] [dict get $options bench]
+} -result [list [case adder4.v] [file join $::root block snarl_demo_tb.v]]
+
+test testbench-count-garbled {a count that is no whole number above 0 is refused} -body {
+    lmap count {0 -5 5x2 512.0 {}} {
+        catch {testbench::options $::root [list --count $count]} message
+        set message
+    }
+} -result {{testbench: count "0" is no whole number above 0} {testbench: count "-5" is no whole number above 0} {testbench: count "5x2" is no whole number above 0} {testbench: count "512.0" is no whole number above 0} {testbench: count "" is no whole number above 0}}
+
+test testbench-top-garbled {a top that is no Verilog name is refused} -body {
+    testbench::options $::root {--top adder-4}
+} -returnCodes error -result {testbench: top "adder-4" is no Verilog name}
+
+test testbench-unknown {an unknown option and an option without a value are refused} -body {
+    list [catch {testbench::options $::root {--vectors 512}} one] $one [catch {testbench::options $::root {--top adder4 --count}} two] $two
+} -result {1 {testbench: unknown option "--vectors" (options: --netlist, --bench, --model, --top, --count)} 1 {testbench: option --count has no value}}
+
+# Options of the adder case, with any given ones in place of its own
+proc adder_options {args} {
+    set options [dict create --netlist [case adder4.v] --bench [case adder4_tb.v] --model [case adder4_ref.v] \
+        --top adder4 --count 512]
+    return [testbench::options $::root [dict merge $options $args]]
+}
+
+test testbench-missing-bench {a missing bench fails before compiling} -body {
+    testbench::run $::root [adder_options --bench [file join $::scratch none_tb.v]] $::scratch
+} -returnCodes error -result "testbench: no bench [file join $::scratch none_tb.v]"
+
+test testbench-missing-model {a missing model fails before compiling} -body {
+    testbench::run $::root [adder_options --model [file join $::scratch none_ref.v]] $::scratch
+} -returnCodes error -result "testbench: no model [file join $::scratch none_ref.v]"
+
+test testbench-adder {the adder case passes its bench with exactly 512 vectors} -body {
+    testbench::run $::root [adder_options] $::scratch
+} -output {*testbench: checked 512 vectors, 0 mismatches*} -match glob -result 512
+
+test testbench-adder-count {the adder case fails when one vector fewer or more is expected} -body {
+    list [catch {testbench::run $::root [adder_options --count 511] $::scratch} one] $one \
+        [catch {testbench::run $::root [adder_options --count 513] $::scratch} two] $two
+} -output * -match glob -result {1 {testbench: checked 512 vectors, expected 511} 1 {testbench: checked 512 vectors, expected 513}}
+
+test testbench-adder-fault {a copy of the adder with the bit 2 carry taken from A[1] fails with mismatches} -body {
+    # Deliberate test fault on a copy: bit2_carry reads A[1] in place of A[2]
+    set text [read_file [case adder4.v]]
+    set faulty [string map {{bit2_carry (.A(A[2])} {bit2_carry (.A(A[1])}} $text]
+    if {$faulty eq $text} {
+        error "the fault did not apply"
+    }
+    set path [file join $::scratch adder4_fault.v]
+    set channel [open $path w]
+    puts -nonewline $channel $faulty
+    close $channel
+    testbench::run $::root [adder_options --netlist $path] $::scratch
+} -output * -match glob -returnCodes error -result {testbench: * mismatches in 512 vectors}
+
+test testbench-no-bench-module {a bench without the TOP_tb module fails in the compiler} -body {
+    testbench::run $::root [adder_options --bench [case block_clean.v]] $::scratch
+} -returnCodes error -match glob -result {testbench: iverilog failed: *adder4_tb*}
 
 cleanupTests
