@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench test unit mutants signoff agreement pending clean
+.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench case test unit mutants signoff agreement pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -76,24 +76,50 @@ demo: $(BUILD)/demo/snarl_demo.v
 $(BUILD)/demo/snarl_demo.v: block/demo.tcl cells/snarl.tcl gen/snarlgen.tcl
 	tclsh block/demo.tcl $@
 
-# Demonstration block placed and routed, then streamed to GDS, from the
-# committed netlist and every drawn cell
-BLOCK_FLOW := $(addprefix block/,flow.tcl config.tcl connected.tcl gds.tcl floorplan.tcl \
-	power.tcl place.tcl route.tcl finish.tcl stream.tcl snarl_demo.sdc)
-block: $(BUILD)/block/snarl_demo.gds
+# A block placed and routed, then streamed to GDS, from a structural netlist
+# and every drawn cell, in a folder of its own. The defaults, the
+# demonstration block among them, come from block/config.tcl.
+BLOCK_DEFAULTS := $(shell tclsh $(ROOT)/block/config.tcl design netlist constraints utilisation aspect)
+DESIGN ?= $(word 1,$(BLOCK_DEFAULTS))
+NETLIST ?= $(word 2,$(BLOCK_DEFAULTS))
+SDC ?= $(word 3,$(BLOCK_DEFAULTS))
+UTILISATION ?= $(word 4,$(BLOCK_DEFAULTS))
+ASPECT ?= $(word 5,$(BLOCK_DEFAULTS))
+BLOCK := $(BUILD)/block/$(DESIGN)
+BLOCK_SETTINGS := $(NETLIST) $(SDC) $(UTILISATION) $(ASPECT)
+BLOCK_FLOW := $(addprefix block/,flow.tcl config.tcl step.tcl connected.tcl gds.tcl floorplan.tcl \
+	power.tcl place.tcl route.tcl finish.tcl stream.tcl)
+block: $(BLOCK)/$(DESIGN).gds
 
-$(BUILD)/block/snarl_demo.odb $(BUILD)/block/snarl_demo.def $(BUILD)/block/snarl_demo.gds &: \
-	    block/snarl_demo.v $(BLOCK_FLOW) cells/snarl.tcl $(GDS) $(LEFS) $(LIBS)
-	tclsh block/flow.tcl
+$(BLOCK)/$(DESIGN).odb $(BLOCK)/$(DESIGN).def $(BLOCK)/$(DESIGN).gds &: \
+	    $(wildcard $(NETLIST) $(SDC)) $(BUILD)/block/$(DESIGN).settings $(BLOCK_FLOW) \
+	    cells/snarl.tcl $(GDS) $(LEFS) $(LIBS)
+	tclsh block/flow.tcl --design '$(DESIGN)' --netlist '$(NETLIST)' --sdc '$(SDC)' \
+	    --utilisation '$(UTILISATION)' --aspect '$(ASPECT)'
 
-# Picture of the routed block for the block guide
+# Rebuild a block whose netlist, constraints or figures were given anew,
+# because a file named anew may be older than the last block
+$(BUILD)/block/$(DESIGN).settings: FORCE
+	@mkdir -p $(@D)
+	@echo '$(BLOCK_SETTINGS)' | cmp -s - $@ || echo '$(BLOCK_SETTINGS)' > $@
+
+FORCE:
+
+# Picture of the routed demonstration block for the block guide
 PYTHON_EXE ?= python3
-picture: $(BUILD)/block/snarl_demo.gds block/picture.py
+picture: $(BUILD)/block/snarl_demo/snarl_demo.gds block/picture.py
 	$(PYTHON_EXE) block/picture.py $< doc/block.png
 
 # Exhaustive testbench of the committed netlist with the committed models
 testbench:
 	tclsh block/testbench.tcl
+
+# Four-bit adder of tests/cases routed by the flow, and its routed netlist
+# run through its own exhaustive testbench
+case:
+	$(MAKE) --no-print-directory block DESIGN=adder4 NETLIST=tests/cases/adder4.v
+	tclsh block/testbench.tcl --netlist $(BUILD)/block/adder4/adder4_routed.v --top adder4 \
+	    --bench tests/cases/adder4_tb.v --model tests/cases/adder4_ref.v --count 512
 
 # Pin access of every row cell in each row orientation, one openroad run a
 # cell and orientation under build/access
@@ -101,14 +127,15 @@ access: $(LEFS) lef/snarl_site.lef
 	tclsh access/run.tcl --jobs 2
 
 # Unit tests, the planted mutants, pin access, the block's testbench, the
-# filler's bench with its wells tied, sign-off and the tables against
-# sign-off's ngspice, each run whatever the others give
+# routed adder case, the filler's bench with its wells tied, sign-off and the
+# tables against sign-off's ngspice, each run whatever the others give
 test: netlists layouts characterise demo block
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	tclsh tests/mutants.tcl || status=1; \
 	$(MAKE) --no-print-directory access || status=1; \
 	tclsh block/testbench.tcl || status=1; \
+	$(MAKE) --no-print-directory case || status=1; \
 	tclsh benches/wells.tcl || status=1; \
 	signoff run signoff/snarl.toml || status=1; \
 	tclsh char/agreement.tcl build/signoff/snarl/report.json || status=1; \

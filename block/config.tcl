@@ -1,68 +1,135 @@
-# snarl_demo flow settings
+# Block flow settings
 
-foreach name {SNARL_ROOT SNARL_BUILD SNARL_BLOCK PDK_ROOT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "block: $name is not set"
-    }
+set configRoot [file dirname [file dirname [file normalize [info script]]]]
+source [file join $configRoot block connected.tcl]
+
+# Defaults of the flow's options, with paths from the project root. The make
+# variables DESIGN, NETLIST, SDC, UTILISATION and ASPECT override them.
+set defaults {
+    design snarl_demo
+    netlist block/snarl_demo.v
+    constraints block/generic.sdc
+    utilisation 0.65
+    aspect 0.3
 }
-set root $::env(SNARL_ROOT)
-set build $::env(SNARL_BUILD)
-set folder $::env(SNARL_BLOCK)
-set kit [file join $::env(PDK_ROOT) sky130A]
-set_thread_count 1
 
-# Design and views
-set design snarl_demo
-set netlist [file join $root block snarl_demo.v]
-set constraints [file join $root block snarl_demo.sdc]
-set techLef [file join $kit libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-set siteLef [file join $root lef snarl_site.lef]
-set liberty [file join $build lib snarl__tt_025C_1v80.lib]
-set tapCell snarl__tap_1
-set fillCell snarl__fill_1
-
-# Floorplan: few long rows keep the endcap share low. The core origin sits
-# on a multiple of 0.46 um in x and 0.34 um in y, so the pin grid of every
-# cell lands on the li1, met1 and met2 tracks in every orientation.
+# Floorplan: the core origin sits on a multiple of 0.46 um in x and 0.34 um
+# in y, so the pin grid of every cell lands on the li1, met1 and met2 tracks
+# in every orientation. The aspect is core height over width, and 0.3 gives
+# snarl_demo few long rows, which keeps its endcap share low.
 set site 0.46
 set rowHeight 2.38
-set rows 5
-set utilisation 0.65
 set coreX [expr {12 * $site}]
 set coreY [expr {14 * 0.34}]
+set tapCell snarl__tap_1
+set fillCell snarl__fill_1
 
 # Taps: checkerboard distance, so taps in one row lie twice this apart and
 # alternate rows are offset by it
 set tapDistance 29.9
 set flippedEndcaps 0
 
-# Power: met1 follow-pin rails and met4 straps
+# Power: met1 follow-pin rails and met4 straps at the kit's width and pitch
 set strapWidth 1.6
 set strapPitch 27.6
-set strapOffset 13.8
 
-# Read the technology, the site and every drawn cell
-proc read_views {} {
-    global techLef siteLef build root liberty
-    read_lef $techLef
-    read_lef $siteLef
-    set cells [exec tclsh [file join $root cells snarl.tcl] drawn]
-    foreach cell $cells {
-        read_lef [file join $build lef $cell.lef]
+# The narrowest core that pdngen takes with one VPWR and VGND strap pair,
+# which needs four strap widths when the pair sits at a quarter and three
+# quarters of the core
+set minimumSites [expr {int(ceil(4 * $strapWidth / $site))}]
+
+# Check the flow's options and fill in the defaults; return a dict of design,
+# netlist, constraints, utilisation and aspect, or raise an error that names
+# the bad option
+proc block_options {arguments} {
+    global defaults configRoot
+    set options $defaults
+    foreach key {netlist constraints} {
+        dict set options $key [file join $configRoot [dict get $defaults $key]]
     }
-    read_liberty $liberty
+    if {[llength $arguments] % 2} {
+        error "block: option [lindex $arguments end] has no value"
+    }
+    foreach {name value} $arguments {
+        set key [string range $name 2 end]
+        if {![string match --* $name] || $key ni {design netlist sdc utilisation aspect}} {
+            error "block: unknown option \"$name\" (options: --design, --netlist, --sdc, --utilisation, --aspect)"
+        }
+        if {$key eq "sdc"} {
+            set key constraints
+        }
+        if {$value eq ""} {
+            error "block: option $name is empty"
+        }
+        dict set options $key $value
+    }
+
+    # Names and numbers
+    set design [dict get $options design]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $design]} {
+        error "block: design name \"$design\" is no Verilog name of letters, digits and _"
+    }
+    foreach {key low high} {utilisation 0 1 aspect 0 {}} {
+        set value [dict get $options $key]
+        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]
+                || [scan $value %f number] != 1 || $number <= $low || ($high ne "" && $number >= $high)} {
+            error "block: $key \"$value\" is no number above $low[expr {$high ne "" ? " and below $high" : ""}]"
+        }
+        dict set options $key $number
+    }
+
+    # Files, the netlist with the design's module
+    set netlist [dict get $options netlist]
+    block_check_module $netlist $design
+    set constraints [dict get $options constraints]
+    if {![file isfile $constraints]} {
+        error "block: no constraints at $constraints"
+    }
+    dict set options netlist [file normalize $netlist]
+    dict set options constraints [file normalize $constraints]
+    return $options
 }
 
-# Read a checkpoint of an earlier step
-proc read_step {name} {
-    global folder liberty
-    read_db [file join $folder $name.odb]
-    read_liberty $liberty
+# Rows and sites of a core that holds AREA um2 of cells at UTILISATION, with
+# its height over its width near ASPECT. The rows are rounded to the nearest
+# whole row and the sites rounded up, so the utilisation is never exceeded.
+proc block_core {area utilisation aspect} {
+    global site rowHeight minimumSites
+    set coreArea [expr {$area / $utilisation}]
+    set rows [expr {max(1, round(sqrt($coreArea * $aspect) / $rowHeight))}]
+
+    # Drop a float residue of 1e-6 sites, so an exact fit takes no extra site
+    set sites [expr {int(ceil($coreArea / ($rows * $rowHeight) / $site - 1e-6))}]
+    return [list $rows [expr {max($sites, $minimumSites)}]]
 }
 
-# Write a checkpoint
-proc write_step {name} {
-    global folder
-    write_db [file join $folder $name.odb]
-    puts "block: wrote $name.odb"
+# Number, pitch and offset of the met4 VPWR and VGND strap pairs of a core
+# WIDTH um wide. A core holds as many pairs at the kit's pitch as whole
+# pitches fit, and at least one, with the core width as the pitch of a core
+# narrower than the kit's pitch. The pairs are centred, so the outer strap
+# centres lie a quarter pitch or more inside the core. pdngen refuses a grid
+# whose offset plus one pair (a strap and half the pitch) is wider than the
+# core, which the kit's offset of 13.8 um gave on cores under 29.2 um.
+proc block_straps {width} {
+    global strapWidth strapPitch site minimumSites
+    if {$width < $minimumSites * $site - 1e-6} {
+        error "block: a core of $width um is narrower than the $minimumSites sites that a VPWR and VGND strap pair needs"
+    }
+    set pairs [expr {max(1, int(floor($width / $strapPitch + 1e-6)))}]
+    set pitch [expr {min($strapPitch, $width)}]
+    set offset [expr {($width - ($pairs - 0.5) * $pitch) / 2}]
+    return [list $pairs [expr {round($pitch * 1000) / 1000.0}] [expr {round($offset * 1000) / 1000.0}]]
+}
+
+# Print the defaults named when run as a script, for the Makefile
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set values {}
+    foreach name $argv {
+        if {![dict exists $defaults $name]} {
+            puts stderr "usage: tclsh block/config.tcl [join [dict keys $defaults] |]..."
+            exit 2
+        }
+        lappend values [dict get $defaults $name]
+    }
+    puts [join $values]
 }

@@ -1,17 +1,13 @@
 # Netlist checks of a block
 
-# Read the netlist and link the design. The Verilog reader renames an
-# instance whose name is taken instead of refusing it, so any warning of the
-# reader stops the run.
-proc block_read_netlist {netlist design} {
+# Check that the netlist holds the design's module, comments left out
+proc block_check_module {netlist design} {
     if {![file isfile $netlist]} {
         error "block: no netlist at $netlist"
     }
     set channel [open $netlist]
     set text [read $channel]
     close $channel
-
-    # Find the design's module, comments left out
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all -line {//.*$} $text "" text
     set modules {}
@@ -21,6 +17,13 @@ proc block_read_netlist {netlist design} {
     if {$design ni $modules} {
         error "block: netlist $netlist holds no module named $design (modules found: [expr {[llength $modules] ? [join $modules {, }] : {none}}])"
     }
+}
+
+# Read the netlist and link the design. The Verilog reader renames an
+# instance whose name is taken instead of refusing it, so any warning of the
+# reader stops the run.
+proc block_read_netlist {netlist design} {
+    block_check_module $netlist $design
 
     # Read with the reader's messages caught
     utl::redirectStringBegin

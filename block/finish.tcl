@@ -1,6 +1,6 @@
-# snarl_demo results
+# Block results
 
-source [file join $::env(SNARL_ROOT) block config.tcl]
+source [file join $::env(SNARL_ROOT) block step.tcl]
 source [file join $root block connected.tcl]
 read_step 4_route
 block_check_liberty [ord::get_db_block]

@@ -1,7 +1,6 @@
-# snarl_demo floorplan
+# Block floorplan
 
-source [file join $::env(SNARL_ROOT) block config.tcl]
-source [file join $root block connected.tcl]
+source [file join $::env(SNARL_ROOT) block step.tcl]
 
 # Read and check the netlist
 read_views
@@ -18,12 +17,13 @@ foreach instance [$block getInsts] {
     set master [$instance getMaster]
     set cellArea [expr {$cellArea + double([$master getWidth]) * [$master getHeight] / $units / $units}]
 }
-set rowSites [expr {int(ceil($cellArea / $utilisation / $rows / $rowHeight / $site))}]
+lassign [block_core $cellArea $utilisation $aspect] rows rowSites
 set coreWidth [expr {$rowSites * $site}]
 set coreHeight [expr {$rows * $rowHeight}]
 set dieWidth [expr {$coreX * 2 + $coreWidth}]
 set dieHeight [expr {$coreY * 2 + $coreHeight}]
-puts [format "block: cell area %.4f um2, %d rows of %d sites" $cellArea $rows $rowSites]
+puts [format "block: cell area %.4f um2 at utilisation %g and aspect %g, %d rows of %d sites, core %.2f x %.2f um" \
+    $cellArea $utilisation $aspect $rows $rowSites $coreWidth $coreHeight]
 initialize_floorplan -site snarl_site \
     -die_area [list 0 0 $dieWidth $dieHeight] \
     -core_area [list $coreX $coreY [expr {$coreX + $coreWidth}] [expr {$coreY + $coreHeight}]]

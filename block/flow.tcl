@@ -1,16 +1,23 @@
-# snarl_demo flow
+# Block flow
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [expr {[info exists env(SNARL_BUILD)] ? [file normalize $env(SNARL_BUILD)] : [file join $root build]}]
-set folder [expr {[info exists env(SNARL_BLOCK)] && $env(SNARL_BLOCK) ne ""
-    ? [file normalize $env(SNARL_BLOCK)] : [file join $build block]}]
-set design snarl_demo
+source [file join $root block config.tcl]
 source [file join $root block gds.tcl]
 
 proc fail {message} {
     puts "block: $message"
     exit 1
 }
+
+# Read the design, its netlist and constraints and the core's figures
+if {[catch {block_options $argv} options]} {
+    puts $options
+    exit 1
+}
+set design [dict get $options design]
+set folder [file join $build block $design]
+puts "block: $design from [dict get $options netlist] with [dict get $options constraints]"
 
 # Check the tools and the kit before any step
 foreach tool {openroad magic} {
@@ -49,7 +56,7 @@ if {![file readable $liberty]} {
 }
 
 # Steps, each run in a fresh folder with a log of its own. The last good
-# block stays in place until every step has passed.
+# block of the design stays in place until every step has passed.
 set steps {
     floorplan {openroad -no_init -exit}
     power {openroad -no_init -exit}
@@ -65,6 +72,11 @@ cd $run
 set env(SNARL_ROOT) $root
 set env(SNARL_BUILD) $build
 set env(SNARL_BLOCK) $run
+set env(SNARL_DESIGN) $design
+set env(SNARL_NETLIST) [dict get $options netlist]
+set env(SNARL_SDC) [dict get $options constraints]
+set env(SNARL_UTILISATION) [dict get $options utilisation]
+set env(SNARL_ASPECT) [dict get $options aspect]
 foreach {step command} $steps {
     set command [string map [list MAGICRC $magicrc] $command]
     set script [file join $root block $step.tcl]

@@ -1,6 +1,6 @@
-# snarl_demo placement
+# Block placement
 
-source [file join $::env(SNARL_ROOT) block config.tcl]
+source [file join $::env(SNARL_ROOT) block step.tcl]
 read_step 2_power
 
 # Place the cells, then the ports beside them, then the cells again

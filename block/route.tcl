@@ -1,6 +1,6 @@
-# snarl_demo routing
+# Block routing
 
-source [file join $::env(SNARL_ROOT) block config.tcl]
+source [file join $::env(SNARL_ROOT) block step.tcl]
 read_step 3_place
 
 # Route signals on met1 to met4

@@ -1,11 +1,11 @@
-# snarl_demo GDS
+# Block GDS
 
 proc fail {message} {
     puts "stream: $message"
     exit 1
 }
 
-foreach name {SNARL_ROOT SNARL_BUILD SNARL_BLOCK PDK_ROOT} {
+foreach name {SNARL_ROOT SNARL_BUILD SNARL_BLOCK SNARL_DESIGN PDK_ROOT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
@@ -13,7 +13,7 @@ foreach name {SNARL_ROOT SNARL_BUILD SNARL_BLOCK PDK_ROOT} {
 set root $::env(SNARL_ROOT)
 set build $::env(SNARL_BUILD)
 set folder $::env(SNARL_BLOCK)
-set design snarl_demo
+set design $::env(SNARL_DESIGN)
 source [file join $root block gds.tcl]
 drc off
 

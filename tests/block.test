@@ -1,4 +1,4 @@
-# Demonstration block: netlist, flow checks and testbench verdicts
+# Block flow: netlist, floorplan, flow checks and testbench verdicts
 
 package require tcltest
 namespace import tcltest::*
@@ -7,6 +7,7 @@ configure -verbose {pass body error skip} {*}$argv
 set testsDirectory [file dirname [file normalize [info script]]]
 set root [file dirname $testsDirectory]
 source [file join $root block testbench.tcl]
+source [file join $root block config.tcl]
 source [file join $root block demo.tcl]
 source [file join $root block gds.tcl]
 
@@ -148,14 +149,26 @@ proc flow_build {name} {
     return $folder
 }
 
-# Exit status and output of the flow on a build folder, with variables set
-proc flow_run {build args} {
+# Exit status and output of the flow on a build folder, with options and
+# variables set
+proc flow_run {build {options {}} {variables {}}} {
     set status [catch {
-        exec env SNARL_BUILD=$build SNARL_BLOCK=[file join $build block] {*}$args \
-            [info nameofexecutable] [file join $::root block flow.tcl] 2>@1
+        exec env SNARL_BUILD=$build {*}$variables \
+            [info nameofexecutable] [file join $::root block flow.tcl] {*}$options 2>@1
     } output]
     regsub {\n?child process exited abnormally$} $output "" output
     return [list $status $output]
+}
+
+# Exit status and last line of a flow run with OPTIONS, and whether it began
+# a step or made a folder
+proc flow_refusal {options} {
+    set build [file join $::scratch refused]
+    file delete -force $build
+    file mkdir $build
+    lassign [flow_run $build $options] status output
+    list $status [lindex [split [string trim $output] \n] end] \
+        [regexp -line {^block: floorplan$} $output] [glob -nocomplain -directory $build *]
 }
 
 # A GDS record and a library of structures, each given with the structures
@@ -485,21 +498,252 @@ test flow-liberty {a Liberty without maj3i_1 stops the flow in the floorplan ste
 
 test flow-keeps-block {a failed run leaves the last good block in place} -body {
     set build [flow_build kept]
-    file mkdir [file join $build block]
-    set channel [open [file join $build block snarl_demo.def] w]
+    file mkdir [file join $build block snarl_demo]
+    set channel [open [file join $build block snarl_demo snarl_demo.def] w]
     puts $channel "last good block"
     close $channel
     file copy -force [liberty_without no_maj3i_kept snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
     lassign [flow_run $build] status output
-    list $status [read_file [file join $build block snarl_demo.def]] [file exists [file join $build block.new floorplan.log]]
+    list $status [read_file [file join $build block snarl_demo snarl_demo.def]] \
+        [file exists [file join $build block snarl_demo.new floorplan.log]]
 } -result [list 1 "last good block\n" 1]
+
+test flow-other-design {a failed run of another design leaves snarl_demo's block alone and keeps its logs apart} -body {
+    set build [flow_build other]
+    file mkdir [file join $build block snarl_demo]
+    set channel [open [file join $build block snarl_demo snarl_demo.def] w]
+    puts $channel "last good block"
+    close $channel
+    file copy -force [liberty_without no_maj3i_other snarl__maj3i_1] [file join $build lib snarl__tt_025C_1v80.lib]
+    lassign [flow_run $build [list --design adder4 --netlist [case adder4.v]]] status output
+    list $status [regexp -line {^block: master snarl__maj3i_1 of 4 instances has no Liberty cell$} $output] \
+        [lsort [glob -tails -directory [file join $build block] *]] \
+        [read_file [file join $build block snarl_demo snarl_demo.def]] \
+        [file exists [file join $build block adder4.new floorplan.log]]
+} -result [list 1 1 {adder4.new snarl_demo} "last good block\n" 1]
 
 test flow-flow-home {a FLOW_HOME without the extraction rules stops the flow before any step, naming FLOW_HOME} -body {
     set build [flow_build flowhome]
     set flowHome [file join $::scratch nokit]
-    lassign [flow_run $build FLOW_HOME=$flowHome] status output
+    lassign [flow_run $build {} [list FLOW_HOME=$flowHome]] status output
     list $status [lindex [split [string trim $output] \n] end]
 } -result [list 1 "block: FLOW_HOME is $::scratch/nokit, which holds no platforms/sky130hd/rcx_patterns.rules for the extraction"]
+
+# Flow options, each refused before any step and any folder
+test options-design-digit {a design name that begins with a digit is refused} -body {
+    flow_refusal {--design 4bit}
+} -result {1 {block: design name "4bit" is no Verilog name of letters, digits and _} 0 {}}
+
+test options-design-dash {a design name with a dash, which would be a folder but no module, is refused} -body {
+    flow_refusal {--design adder-4}
+} -result {1 {block: design name "adder-4" is no Verilog name of letters, digits and _} 0 {}}
+
+test options-design-empty {an empty design name is refused} -body {
+    flow_refusal {--design {}}
+} -result {1 {block: option --design is empty} 0 {}}
+
+test options-netlist-missing {a missing netlist is named} -body {
+    flow_refusal [list --design adder4 --netlist [file join $::scratch none.v]]
+} -result [list 1 "block: no netlist at [file join $::scratch none.v]" 0 {}]
+
+test options-netlist-other {a netlist without the design's module names the file and the modules it holds} -body {
+    flow_refusal [list --design adder4 --netlist [case block_clean.v]]
+} -result [list 1 "block: netlist [case block_clean.v] holds no module named adder4 (modules found: top)" 0 {}]
+
+test options-netlist-default {a design given without its netlist is refused on snarl_demo's netlist} -body {
+    flow_refusal {--design adder4}
+} -result [list 1 "block: netlist [file join $::root block snarl_demo.v] holds no module named adder4 (modules found: snarl_demo)" 0 {}]
+
+test options-netlist-none {a path that holds no module at all is refused} -body {
+    flow_refusal [list --design adder4 --netlist [file join $::root block generic.sdc]]
+} -result [list 1 "block: netlist [file join $::root block generic.sdc] holds no module named adder4 (modules found: none)" 0 {}]
+
+test options-sdc-missing {missing constraints are named} -body {
+    flow_refusal [list --sdc [file join $::scratch none.sdc]]
+} -result [list 1 "block: no constraints at [file join $::scratch none.sdc]" 0 {}]
+
+test options-utilisation {a utilisation of 1, of 0, with a comma or as an exponent is refused} -body {
+    lmap value {1 1.0 0 0.0 0,65 6.5e-1 {0.65 0.7}} {
+        lindex [flow_refusal [list --utilisation $value]] 1
+    }
+} -result [list \
+    {block: utilisation "1" is no number above 0 and below 1} \
+    {block: utilisation "1.0" is no number above 0 and below 1} \
+    {block: utilisation "0" is no number above 0 and below 1} \
+    {block: utilisation "0.0" is no number above 0 and below 1} \
+    {block: utilisation "0,65" is no number above 0 and below 1} \
+    {block: utilisation "6.5e-1" is no number above 0 and below 1} \
+    {block: utilisation "0.65 0.7" is no number above 0 and below 1}]
+
+test options-aspect {an aspect of 0, negative, hexadecimal, infinite or empty is refused} -body {
+    lmap value {0 -0.3 0x1 Inf {}} {
+        lindex [flow_refusal [list --aspect $value]] 1
+    }
+} -result [list \
+    {block: aspect "0" is no number above 0} \
+    {block: aspect "-0.3" is no number above 0} \
+    {block: aspect "0x1" is no number above 0} \
+    {block: aspect "Inf" is no number above 0} \
+    {block: option --aspect is empty}]
+
+test options-unknown {an unknown option and an option without a value are refused} -body {
+    list [lindex [flow_refusal {--rows 5}] 1] [lindex [flow_refusal {--design}] 1]
+} -result {{block: unknown option "--rows" (options: --design, --netlist, --sdc, --utilisation, --aspect)} {block: option --design has no value}}
+
+test options-defaults {the options default to snarl_demo, its netlist and the generic constraints} -body {
+    set options [block_options {}]
+    list [dict get $options design] [dict get $options netlist] [dict get $options constraints] \
+        [dict get $options utilisation] [dict get $options aspect]
+} -result [list snarl_demo [file join $::root block snarl_demo.v] [file join $::root block generic.sdc] 0.65 0.3]
+
+test options-make {the Makefile reads its defaults from the flow} -body {
+    exec [info nameofexecutable] [file join $::root block config.tcl] design netlist constraints utilisation aspect
+} -result {snarl_demo block/snarl_demo.v block/generic.sdc 0.65 0.3}
+
+# Core sizing
+test core-demo {snarl_demo's cells give its five rows of 87 sites} -body {
+    block_core 306.544 0.65 0.3
+} -result {5 87}
+
+test core-site-exact {cells that fill whole sites at the utilisation take no extra site} -body {
+    block_core 82.11 0.5 0.3
+} -result {3 50}
+
+test core-site-past {cells just past a whole site take one more} -body {
+    block_core 82.12 0.5 0.3
+} -result {3 51}
+
+test core-row-below-half {a height just below two and a half rows gives two rows} -body {
+    block_core 82.11 0.5 0.2155
+} -result {2 75}
+
+test core-row-past-half {a height just past two and a half rows gives three rows} -body {
+    block_core 82.11 0.5 0.2157
+} -result {3 50}
+
+test core-one-row {a core less than half a row high takes one row, and a taller one its own count} -body {
+    list [block_core 1.0 0.5 0.3] [block_core 82.11 0.5 0.3]
+} -result {{1 14} {3 50}}
+
+test core-narrow {a core narrower than one strap pair takes the pair's 14 sites, and a wider one its own} -body {
+    list [block_core [expr {13 * 0.46 * 2.38 * 0.5}] 0.5 0.3] [block_core [expr {15 * 0.46 * 2.38 * 0.5}] 0.5 0.3]
+} -result {{1 14} {1 15}}
+
+test core-aspect {a taller aspect gives more rows of fewer sites over the same cells} -body {
+    list [block_core 306.544 0.65 0.3] [block_core 306.544 0.65 1.0]
+} -result {{5 87} {9 48}}
+
+# Met4 straps
+test straps-demo {snarl_demo's core holds one pair at the kit's pitch, centred} -body {
+    block_straps 40.02
+} -result {1 27.6 13.11}
+
+test straps-narrower {a core one site narrower than the kit's pitch takes its own width as pitch} -body {
+    block_straps 27.14
+} -result {1 27.14 6.785}
+
+test straps-kit {a core exactly one kit pitch wide takes the kit's pitch} -body {
+    block_straps 27.6
+} -result {1 27.6 6.9}
+
+test straps-wider {a core one site wider than the kit's pitch keeps the kit's pitch} -body {
+    block_straps 28.06
+} -result {1 27.6 7.13}
+
+test straps-two {two whole pitches give two pairs, and a site less one} -body {
+    list [block_straps 55.2] [block_straps 54.74]
+} -result {{2 27.6 6.9} {1 27.6 20.47}}
+
+test straps-issue {the 28.52 um core on which the kit's offset failed holds one pair} -body {
+    block_straps 28.52
+} -result {1 27.6 7.36}
+
+test straps-narrowest {the narrowest core takes one pair, and a site less is refused} -body {
+    list [block_straps 6.44] [catch {block_straps 5.98} message] $message
+} -result {{1 6.44 1.61} 1 {block: a core of 5.98 um is narrower than the 14 sites that a VPWR and VGND strap pair needs}}
+
+test straps-inside {every strap of every core from 14 to 400 sites lies inside the core, with pdngen's room} -body {
+    set faults {}
+    for {set sites 14} {$sites <= 400} {incr sites} {
+        set width [expr {$sites * 0.46}]
+        lassign [block_straps $width] pairs pitch offset
+        set left [expr {$offset - $strapWidth / 2}]
+        set right [expr {$offset + ($pairs - 1) * $pitch + $pitch / 2 + $strapWidth / 2}]
+        if {$left < 0 || $right > $width + 1e-9 || $offset + $strapWidth + $pitch / 2 > $width + 1e-9
+                || ($width >= 27.6 && $pitch != 27.6) || $pairs != max(1, int(floor($width / 27.6 + 1e-9)))
+                || abs($offset * 200 - round($offset * 200)) > 1e-6} {
+            lappend faults "$sites sites: $pairs $pitch $offset"
+        }
+    }
+    set faults
+} -result {}
+
+# Straps that pdngen lays on a core of SITES sites with PITCH and OFFSET,
+# each as net and x span in um from the core's left edge
+proc pdn_straps {sites pitch offset pairs} {
+    set script [file join $::scratch pdn.tcl]
+    set channel [open $script w]
+    set width [expr {$sites * 0.46}]
+    puts $channel [string map [list @ROOT@ $::root @CASE@ [case block_clean.v] \
+            @DIE@ [list 0 0 [expr {$width + 11.04}] 16.66] @CORE@ [list 5.52 4.76 [expr {$width + 5.52}] 11.9] \
+            @PITCH@ $pitch @OFFSET@ $offset @PAIRS@ $pairs] {
+        read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+        read_lef @ROOT@/lef/snarl_site.lef
+        read_lef @ROOT@/build/lef/snarl__inv_1.lef
+        read_lef @ROOT@/build/lef/snarl__a21oi_1.lef
+        read_verilog @CASE@
+        link_design top
+        initialize_floorplan -site snarl_site -die_area {@DIE@} -core_area {@CORE@}
+        add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^(VPWR|VPB)$} -power
+        add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^(VGND|VNB)$} -ground
+        global_connect
+        set_voltage_domain -name CORE -power VPWR -ground VGND
+        define_pdn_grid -name grid -voltage_domains CORE -pins met4
+        add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+        if {[catch {
+            add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch @PITCH@ -offset @OFFSET@ \
+                -number_of_straps @PAIRS@ -extend_to_core_ring
+            add_pdn_connect -grid grid -layers {met1 met4}
+            pdngen
+        } message]} {
+            puts "pdn: $message"
+        }
+        set block [ord::get_db_block]
+        foreach net [$block getNets] {
+            foreach swire [$net getSWires] {
+                foreach box [$swire getWires] {
+                    if {![$box isVia] && [[$box getTechLayer] getName] eq "met4"} {
+                        puts [format "strap: %s %.3f %.3f" [$net getName] \
+                            [expr {[$box xMin] / 1000.0 - 5.52}] [expr {[$box xMax] / 1000.0 - 5.52}]]
+                    }
+                }
+            }
+        }
+    }]
+    close $channel
+    set output [exec openroad -no_init -exit $script 2>@1]
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^strap: (.*)$} $line -> strap]} {
+            lappend lines $strap
+        } elseif {[regexp {^pdn: .*(PDN-\d+)} $line -> code]} {
+            lappend lines $code
+        }
+    }
+    return [lsort $lines]
+}
+
+test pdn-issue {pdngen lays one pair inside the 28.52 um core, where the kit's offset fails} -body {
+    list [pdn_straps 62 {*}[lrange [block_straps 28.52] 1 2] 1] [pdn_straps 62 27.6 13.8 1]
+} -result {{{VGND 6.560 8.160} {VPWR 20.360 21.960}} PDN-0185}
+
+test pdn-narrowest {pdngen lays one pair inside the narrowest core} -body {
+    pdn_straps 14 {*}[lrange [block_straps 6.44] 1 2] 1
+} -result {{VGND 0.810 2.410} {VPWR 4.030 5.630}}
+
+test pdn-two {pdngen lays two pairs inside a core two kit pitches wide} -body {
+    pdn_straps 120 {*}[lrange [block_straps 55.2] 1 2] 2
+} -result {{VGND 33.700 35.300} {VGND 6.100 7.700} {VPWR 19.900 21.500} {VPWR 47.500 49.100}}
 
 # Netlist generator
 test demo-committed {the committed netlist is the generator's output} -body {

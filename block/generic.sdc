@@ -1,6 +1,6 @@
-# snarl_demo constraints
+# Constraints of any block
 
-# A virtual clock times the combinational paths from port to port
+# Time every path from port to port on a virtual clock
 create_clock -name virtual -period 5.0
 set_input_delay 0.0 -clock virtual [all_inputs]
 set_output_delay 0.0 -clock virtual [all_outputs]
