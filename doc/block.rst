@@ -14,8 +14,8 @@ kit's DRC (Magic's full rules and the KLayout deck) and LVS on it.
 
 The picture shows the routed block as KLayout renders its GDS, without the
 implant, well and marker layers. You redraw it with ``make picture``, which
-runs ``block/picture.py`` on ``build/block/snarl_demo.gds`` and writes
-``doc/block.png``.
+runs ``block/picture.py`` on ``build/block/snarl_demo/snarl_demo.gds`` and
+writes ``doc/block.png``.
 
 Ports
 -----
@@ -108,22 +108,29 @@ its progress every 32,768 vectors and closes with the count::
 
 The command compiles with Icarus Verilog, runs ``vvp`` and passes only when
 the summary line is present, counts exactly 131,328 vectors and reports no
-mismatch. The planted case ``tests/faults/demo_wrong_connection.patch`` joins
-input A1 of the bit 6 XNOR to A[7] instead of A[6], and sign-off's faults
-check runs the testbench on a patched copy, which must fail. Icarus ignores
+mismatch. The same command checks any other block when you give it
+``--netlist``, ``--bench``, ``--model``, ``--top`` and ``--count``. The bench
+must be a module named after the top with ``_tb`` added, and it must close
+with the line ``testbench: checked N vectors, M mismatches``. A missing file,
+a count that is no whole number above 0, a top that is no Verilog name or a
+bench module that the compiler cannot find stops the run.
+
+The planted case ``tests/faults/demo_wrong_connection.patch`` joins input A1
+of the bit 6 XNOR to A[7] instead of A[6], and sign-off's faults check runs
+the testbench on a patched copy, which must fail. Icarus ignores
 the models' specify delays, so the testbench checks function only.
 
 Flow
 ----
 
 ``make block`` runs ``block/flow.tcl``, which takes the steps below one
-after another in a fresh folder, ``build/block.new/``, each with a log of its
-own, and stops at the first step that fails. Only when every step has passed
-does the new folder replace ``build/block/``, so a failed run leaves the last
-good block in place and its own logs in ``build/block.new/``. You can send
-the results elsewhere by naming the folder in the environment variable
-``SNARL_BLOCK``. The block depends on every drawn cell's GDS, LEF and
-Liberty, so a redrawn cell rebuilds it.
+after another in a fresh folder, ``build/block/snarl_demo.new/``, each with a
+log of its own, and stops at the first step that fails. Only when every step
+has passed does the new folder replace ``build/block/snarl_demo/``, so a
+failed run leaves the last good block in place and its own logs in the
+``.new`` folder. The block depends on its netlist and constraints, on the
+flow's scripts and on every drawn cell's GDS, LEF and Liberty, so a redrawn
+cell or an edited netlist rebuilds it.
 
 ==========  ========  =====================================================
 step        tool      what it does
@@ -134,8 +141,9 @@ power       openroad  met1 follow-pin rails and met4 straps
 place       openroad  global placement, pins, detailed placement
 route       openroad  global and detailed routing on met1 to met4, fails on
                       any violation that the router leaves, then fillers
-finish      openroad  ``snarl_demo.odb``, ``.def``, routed Verilog, reports,
-                      antenna check, extraction and timing
+finish      openroad  ``snarl_demo.odb``, ``.def``, routed Verilog
+                      (``snarl_demo_routed.v``), reports, antenna check,
+                      extraction and timing
 stream      magic     ``snarl_demo.gds`` from the DEF and the cells' GDS
 ==========  ========  =====================================================
 
@@ -145,12 +153,18 @@ The checks at the start run before any step, so they cost no routing time.
 =======================================  ==========  ===========================
 fault                                    found in    the message names
 =======================================  ==========  ===========================
+a design name that is not a Verilog      start       the name
+name of letters, digits and ``_``
+a missing netlist or constraints file    start       the file
+a netlist without the design's module    start,      the netlist, the design and
+                                         floorplan   the modules it holds
+a utilisation not above 0 and below 1,   start       the figure
+or an aspect not above 0
 ``FLOW_HOME`` without the sky130hd       start       ``FLOW_HOME``
 extraction rules
 a cell LEF or the Liberty missing        start       the file
 a cell GDS missing, cut short, garbled   start       the cell and its GDS
 or without a structure of its name
-a netlist without the design's module    floorplan   the netlist and the design
 an instance name given twice             floorplan   the instance
 a master with no cell in the Liberty     floorplan,  the master and its count
                                          finish
@@ -181,13 +195,101 @@ The connection check names each fault, for example ``instance second pin B1
 is not connected``. It is needed because sign-off's LVS compares the layout
 with the same netlist and does not judge gates that float in both.
 
-The floorplan has five rows of 87 sites. The core origin lies at x = 5.52 um
-and y = 4.76 um, multiples of 0.46 um and 0.34 um, and li1, met1 and met2
-tracks lie at x offset 0.23 um, pitch 0.46 um and y offset 0.17 um, pitch
-0.34 um, so every pin falls on a track in every orientation. The straps are
-1.6 um wide at a 27.6 um pitch. Timing reads the typical Liberty and the
-parasitics that OpenRCX extracts with the sky130hd extraction rules of
-OpenROAD-flow-scripts, which is why the flow needs ``FLOW_HOME``.
+The core is sized from the area of the logic and tie cells. That area,
+divided by the utilisation, gives the core area. The row count is the whole
+number of 2.38 um rows nearest to the square root of the core area times the
+aspect, which is core height over width, and never less than one. The rows
+then take the fewest whole 0.46 um sites that hold the core area, and never
+fewer than 14, the narrowest core that takes one strap pair. The taps and
+endcaps come on top of that area. For ``snarl_demo``, 306.544 um2 at a
+utilisation of 0.65 gives 471.6 um2, and an aspect of 0.3 gives 5 rows
+(4.997 before rounding) of 87 sites (86.16 before rounding up). The
+floorplan log gives the figures, for example ``block: cell area 306.5440 um2
+at utilisation 0.65 and aspect 0.3, 5 rows of 87 sites, core 40.02 x 11.90
+um``.
+
+The core origin lies at x = 5.52 um and y = 4.76 um, multiples of 0.46 um
+and 0.34 um, and li1, met1 and met2 tracks lie at x offset 0.23 um, pitch
+0.46 um and y offset 0.17 um, pitch 0.34 um, so every pin falls on a track in
+every orientation. Timing reads the typical Liberty and the parasitics that
+OpenRCX extracts with the sky130hd extraction rules of OpenROAD-flow-scripts,
+which is why the flow needs ``FLOW_HOME``.
+
+The met4 straps are 1.6 um wide and come in VPWR and VGND pairs, which are
+the block's supply pins. A core holds one pair for each whole 27.6 um, the
+kit's pitch, of its width, and at least one pair. A core narrower than
+27.6 um takes its own width as the pitch, so its two straps lie at a quarter
+and three quarters of it. The pairs are centred in the core. ``snarl_demo``'s
+core of 40.02 um has one pair at an offset of 13.11 um from the core's left
+edge. With the kit's fixed offset of 13.8 um, pdngen stopped with
+``PDN-0185 Insufficient width`` on every core narrower than 29.2 um.
+
+Your own block
+--------------
+
+The flow routes any structural netlist of drawn SNARL cells. You name the
+design, which is the netlist's top module and the name of its folder, and
+the netlist::
+
+    make block DESIGN=adder4 NETLIST=tests/cases/adder4.v
+
+The block is built in ``build/block/adder4.new/`` and lands in
+``build/block/adder4/``, so it never replaces ``snarl_demo`` or another
+design. The make variables below choose the design and its core. Each
+default is kept once, in ``block/config.tcl``, and the same options can be
+given to ``tclsh block/flow.tcl`` as ``--design``, ``--netlist``, ``--sdc``,
+``--utilisation`` and ``--aspect``. A block is rebuilt when any of them
+changes.
+
+=============  =====================  =========================================
+variable       default                meaning
+=============  =====================  =========================================
+DESIGN         snarl_demo             top module of the netlist, and the folder
+NETLIST        block/snarl_demo.v     structural Verilog of SNARL cells
+SDC            block/generic.sdc      constraints
+UTILISATION    0.65                   cell area over core area
+ASPECT         0.3                    core height over core width
+=============  =====================  =========================================
+
+Note that a design given without its netlist is refused, because the default
+netlist holds only ``snarl_demo``. ``block/generic.sdc`` times every path
+from port to port on a virtual clock of 5 ns, with a 0.1 ns transition on
+every input and a 0.005 pF load on every output, and ``snarl_demo`` is timed
+with it too. The netlist must tie constants to ``snarl__conb_1``, because
+the connection check refuses an input on a rail.
+
+``signoff run`` judges only ``snarl_demo``, because its routed check needs
+every row cell of the library in the block. A block of your own is judged by
+the flow's own checks (the router's violations, the antenna check and the
+stream checks) and by your testbench, for which you can use
+``tclsh block/testbench.tcl`` with its options.
+
+``make case``, which ``make test`` runs, routes the four-bit ripple adder
+``tests/cases/adder4.v`` with the command above and runs its routed netlist
+``build/block/adder4/adder4_routed.v`` through its own exhaustive testbench
+``tests/cases/adder4_tb.v`` against the model ``tests/cases/adder4_ref.v``.
+Its carry runs through four ``snarl__maj3i_1`` with every input driven, as
+true majorities of alternating polarity, and each sum is the XNOR of the
+operands combined with the carry by an ``a21oi_1`` and ``o21ai_1`` pair.
+
+The figures below come from ``make case`` on commit 93b19fb, which took
+75 s, 73 s of it in detailed routing. Its extraction printed no RCX-0111
+warning.
+
+=====================  ===================================================
+figure                 value
+=====================  ===================================================
+cells                  25 logic and tie cells (4 maj3i_1, 8 a21oi_1, 8
+                       o21ai_1, 4 inv_1, 1 conb_1), 4 taps, 48 fillers
+cell area              112.7644 um2 of logic and tie cells
+rows                   3 rows of 53 sites, core 24.38 x 7.14 um
+utilisation            70% with taps, before fillers
+straps                 one pair, pitch 24.38 um, offset 6.095 um
+wire length            395.1 um (met1 76.4, met2 165.5, met3 147.2, met4 6.1)
+antenna violations     0
+worst delay at tt      1.081 ns, B[0] to S[3] through three carries
+testbench              512 vectors, 0 mismatches
+=====================  ===================================================
 
 Taps and endcaps
 ----------------
