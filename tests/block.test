@@ -600,6 +600,13 @@ test options-make {the Makefile reads its defaults from the flow} -body {
     exec [info nameofexecutable] [file join $::root block config.tcl] design netlist constraints utilisation aspect
 } -result {snarl_demo block/snarl_demo.v block/generic.sdc 0.65 0.3}
 
+test options-make-passes {make hands every variable to the flow as given, an empty one too} -body {
+    set output [exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -n -C $::root --no-print-directory block \
+        DESIGN=4bit NETLIST=none.v SDC= UTILISATION=0,65 ASPECT=x 2>@1]
+    regsub -all {\s*\\\n\s*} $output " " output
+    lsearch -all -inline -regexp [split $output \n] {block/flow.tcl}
+} -result {{tclsh block/flow.tcl --design '4bit' --netlist 'none.v' --sdc '' --utilisation '0,65' --aspect 'x'}}
+
 # Core sizing
 test core-demo {snarl_demo's cells give its five rows of 87 sites} -body {
     block_core 306.544 0.65 0.3
