@@ -5,7 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 namespace eval access {
 
     # Judge one run from its openroad log, the router's report and openroad's
-    # exit status. The verdict is pass, fail or nopin.
+    # exit status. The verdict is pass, fail, rule or nopin.
     proc judge {logPath reportPath {status 0}} {
         if {![file isfile $logPath] || [catch {open $logPath} channel]} {
             return [failed "no log at $logPath"]
@@ -103,7 +103,9 @@ namespace eval access {
             return [failed "$found violations in the router's report"]
         }
 
-        # Every signal pin is li1 alone and holds a grid point
+        # Every signal pin is li1 alone and holds a grid point. A pin that
+        # routes but breaks this rule of the template gets the verdict rule,
+        # which signoff/pending may list as a known miss.
         dict for {pin entries} $ports {
             if {$pin ni $pins} {
                 return [failed "port of $pin, which is not a listed signal pin"]
@@ -118,14 +120,14 @@ namespace eval access {
             }
             lassign [lindex [dict get $ports $pin] 0] layers point
             if {$layers eq "none"} {
-                return [failed "$pin has no port geometry"]
+                return [broken "$pin has no port geometry"]
             }
             set others [lsearch -all -inline -exact -not $layers li1]
             if {[llength $others]} {
-                return [failed "$pin has port geometry on [join $others { }]"]
+                return [broken "$pin has port geometry on [join $others { }]"]
             }
             if {$point eq "none"} {
-                return [failed "$pin holds no 0.17 um square on the site grid"]
+                return [broken "$pin holds no 0.17 um square on the site grid"]
             }
         }
         return [dict create verdict pass pins $pins reason "[join $pins { }] reached on li1"]
@@ -239,6 +241,10 @@ namespace eval access {
         return [dict create verdict fail pins {} reason $reason]
     }
 
+    proc broken {reason} {
+        return [dict create verdict rule pins {} reason $reason]
+    }
+
     # Cells whose pins signoff/pending lists as a known miss
     proc listed {path} {
         if {![file isfile $path] || [catch {open $path} channel]} {
@@ -261,17 +267,21 @@ namespace eval access {
     }
 
     # Sort the judged runs into counts and the faults that fail the test. A
-    # failing run of a listed cell is a listed miss, and a listed cell with
-    # no failing run must lose its row.
+    # run of a listed cell that breaks only the pin rule is a listed miss,
+    # and a listed cell with no such run must lose its row.
     proc tally {runs results listed} {
         set counts [dict create pass 0 fail 0 listed 0 nopin 0]
-        set failing {}
+        set missing {}
         foreach run $runs result $results {
             lassign $run cell orientation
             set verdict [dict get $result verdict]
-            if {$verdict eq "fail" && $cell in $listed} {
-                set verdict listed
-                lappend failing $cell
+            if {$verdict eq "rule"} {
+                if {$cell in $listed} {
+                    set verdict listed
+                    lappend missing $cell
+                } else {
+                    set verdict fail
+                }
             }
             dict incr counts $verdict
         }
@@ -283,8 +293,8 @@ namespace eval access {
             lappend faults "no run passed"
         }
         foreach cell [lsort -unique [lmap run $runs {lindex $run 0}]] {
-            if {$cell in $listed && $cell ni $failing} {
-                lappend faults "$cell passes, so its row library:pins:$cell in signoff/pending must go"
+            if {$cell in $listed && $cell ni $missing} {
+                lappend faults "$cell meets the pin rule, so its row library:pins:$cell in signoff/pending must go"
             }
         }
         return [list $counts $faults]
@@ -292,7 +302,7 @@ namespace eval access {
 
     # One report line for a cell and orientation
     proc line {cell orientation result} {
-        set word [dict get {pass pass fail fail nopin {no signal pin}} [dict get $result verdict]]
+        set word [dict get {pass pass fail fail rule fail nopin {no signal pin}} [dict get $result verdict]]
         if {[dict get $result verdict] eq "nopin"} {
             return [format "%-16s %-3s %s" $cell $orientation $word]
         }

@@ -81,11 +81,11 @@ test access-1.6 {a cell with no signal pin says so} -body {
 
 test access-1.7 {a pin with met1 in its port fails, as maj3i_1's A did} -body {
     verdict [case access_met1_pin.txt] $empty
-} -result {fail {A has port geometry on met1}}
+} -result {rule {A has port geometry on met1}}
 
 test access-1.8 {a routed pin whose li1 holds no grid point fails} -body {
     verdict [case access_off_grid.txt] $empty
-} -result {fail {A holds no 0.17 um square on the site grid}}
+} -result {rule {A holds no 0.17 um square on the site grid}}
 
 # The last violation count decides, in either order
 test access-2.1 {a count of 1 followed by 0 passes} -body {
@@ -181,7 +181,7 @@ test access-8.7 {a port on met1 alone or on a via fails and names the layer} -bo
 
 test access-8.8 {a pin with no port geometry fails} -body {
     verdict [write no_geometry.txt [string map {"pin CIN layers li1 grid 0.230 1.190" "pin CIN layers none grid none"} $clean]] $empty
-} -result {fail {CIN has no port geometry}}
+} -result {rule {CIN has no port geometry}}
 
 test access-8.9 {the first failing pin of the list is named, in either order of lines} -body {
     set text [string map {"pin A layers li1 grid 1.150 1.190" "pin A layers li1 met1 grid 1.150 1.190"
@@ -190,7 +190,7 @@ test access-8.9 {the first failing pin of the list is named, in either order of 
     set swapped [string map {"pin A layers li1 grid 1.150 1.190" "pin A layers li1 grid none"
         "pin Y layers li1 grid 0.690 0.510" "pin Y layers li1 met1 grid 0.690 0.510"} $swapped]
     list [verdict [write a_met1.txt $text] $empty] [verdict [write a_off_grid.txt $swapped] $empty]
-} -result {{fail {A has port geometry on met1}} {fail {A holds no 0.17 um square on the site grid}}}
+} -result {{rule {A has port geometry on met1}} {rule {A holds no 0.17 um square on the site grid}}}
 
 test access-8.10 {a log with no signal pin that has a port line fails} -body {
     set text [string map {"access: no signal pin" "access: no signal pin\naccess: pin A layers li1 grid 0.230 1.190"} [read_case access_no_pin.txt]]
@@ -404,29 +404,41 @@ test access-10.4 {a missing list of open items fails} -body {
 } -returnCodes error -match glob -result {no list of open items at *none.txt}
 
 set passRun [dict create verdict pass pins A reason "A reached on li1"]
-set failRun [dict create verdict fail pins {} reason "A holds no 0.17 um square on the site grid"]
+set ruleRun [dict create verdict rule pins {} reason "A holds no 0.17 um square on the site grid"]
+set failRun [dict create verdict fail pins {} reason "no access point for A (DRT-0073)"]
 set nopinRun [dict create verdict nopin pins {} reason "no signal pin"]
+set mustGo "snarl__inv_1 meets the pin rule, so its row library:pins:snarl__inv_1 in signoff/pending must go"
 
-test access-10.5 {a failing run of a listed cell is a listed miss} -body {
+test access-10.5 {a run of a listed cell that breaks the pin rule is a listed miss} -body {
     access::tally {{snarl__inv_1 N} {snarl__inv_1 FS} {snarl__maj3i_1 N}} \
-        [list $failRun $passRun $passRun] snarl__inv_1
+        [list $ruleRun $passRun $passRun] snarl__inv_1
 } -result {{pass 2 fail 0 listed 1 nopin 0} {}}
 
-test access-10.6 {one failing run of a cell that is not listed fails, in either order} -body {
-    list [access::tally {{snarl__o21ai_1 N} {snarl__o21ai_1 FS}} [list $failRun $passRun] snarl__inv_1] \
-        [access::tally {{snarl__o21ai_1 N} {snarl__o21ai_1 FS}} [list $passRun $failRun] snarl__inv_1]
+test access-10.6 {a pin-rule run of a cell that is not listed fails, in either order} -body {
+    list [access::tally {{snarl__o21ai_1 N} {snarl__o21ai_1 FS}} [list $ruleRun $passRun] snarl__inv_1] \
+        [access::tally {{snarl__o21ai_1 N} {snarl__o21ai_1 FS}} [list $passRun $ruleRun] snarl__inv_1]
 } -result [lrepeat 2 {{pass 1 fail 1 listed 0 nopin 0} {{1 of 2 runs failed}}}]
 
-test access-10.7 {a listed cell that passes every run must lose its row} -body {
-    access::tally {{snarl__inv_1 N} {snarl__inv_1 FS}} [list $passRun $passRun] snarl__inv_1
-} -result {{pass 2 fail 0 listed 0 nopin 0} {{snarl__inv_1 passes, so its row library:pins:snarl__inv_1 in signoff/pending must go}}}
+test access-10.7 {a listed cell that fails to route fails, listed or not} -body {
+    access::tally {{snarl__inv_1 N} {snarl__inv_1 FS}} [list $ruleRun $failRun] snarl__inv_1
+} -result {{pass 0 fail 1 listed 1 nopin 0} {{1 of 2 runs failed}}}
 
-test access-10.8 {runs with no pass fail} -body {
+test access-10.8 {a listed cell that meets the pin rule in every run must lose its row} -body {
+    list [access::tally {{snarl__inv_1 N} {snarl__inv_1 FS}} [list $passRun $passRun] snarl__inv_1] \
+        [access::tally {{snarl__inv_1 N}} [list $failRun] snarl__inv_1]
+} -result [list [list {pass 2 fail 0 listed 0 nopin 0} [list $mustGo]] \
+    [list {pass 0 fail 1 listed 0 nopin 0} [list {1 of 1 runs failed} {no run passed} $mustGo]]]
+
+test access-10.9 {runs with no pass fail} -body {
     access::tally {} {} {}
 } -result {{pass 0 fail 0 listed 0 nopin 0} {{no run passed}}}
 
-test access-10.9 {cells with no signal pin alone pass} -body {
+test access-10.10 {cells with no signal pin alone pass} -body {
     access::tally {{snarl__tap_1 N}} [list $nopinRun] {}
 } -result {{pass 0 fail 0 listed 0 nopin 1} {}}
+
+test access-10.11 {the report line of a pin-rule run says fail} -body {
+    access::line snarl__inv_1 N $ruleRun
+} -result "snarl__inv_1     N   fail  A holds no 0.17 um square on the site grid"
 
 cleanupTests
