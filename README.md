@@ -63,20 +63,47 @@ On a fresh machine, run:
 ```
 make          # netlists, layouts, LEF, extraction, Liberty and Verilog in build/
 make access   # pin-access test of every row cell, in build/access/
-make block    # snarl_demo placed, routed and streamed, in build/block/
-make test     # unit tests, pin access, testbench, signoff run signoff/snarl.toml, agreement
+make block    # snarl_demo placed, routed and streamed, in build/block/snarl_demo/
+make test     # unit tests, pin access, testbench, routed case, signoff run signoff/snarl.toml, agreement
 ```
 
 `make access` routes a tiny block of each drawn row cell in each row
-orientation (N, FS, FN and S) with OpenROAD and fails when the detailed router
-cannot reach a signal pin. The Pin access section of the Row template guide
+orientation (N, FS, FN and S) with OpenROAD. It fails when the detailed router
+cannot reach a signal pin, and when a pin has port geometry on a layer other
+than li1 or no via square on the site grid, unless `signoff/pending` lists the
+cell's pins as a known miss. The Pin access section of the Row template guide
 describes the test and its results.
 
 `make block` takes the demonstration block `snarl_demo`, a 16-bit
-incrementer and an 8-bit priority encoder, through OpenROAD and Magic to
-`build/block/snarl_demo.odb`, `.def` and `.gds`, and `make testbench` runs its
-netlist over every input in Icarus Verilog. The Demonstration block guide
-(`doc/block.rst`) describes both and gives the results.
+incrementer, an 8-bit priority encoder and an 8-bit ripple adder, through
+OpenROAD and Magic to `build/block/snarl_demo/snarl_demo.odb`, `.def` and
+`.gds`, and `make testbench` runs its netlist over every input in Icarus
+Verilog. The Demonstration block guide (`doc/block.rst`) describes both and
+gives the results.
+
+## Routing your own block
+
+The same flow routes any structural Verilog netlist of drawn SNARL cells.
+You give the top module's name and the netlist, and the block lands in a
+folder of its own:
+
+```
+make block DESIGN=adder4 NETLIST=tests/cases/adder4.v    # build/block/adder4/
+tclsh block/testbench.tcl --netlist build/block/adder4/adder4_routed.v --top adder4 \
+    --bench tests/cases/adder4_tb.v --model tests/cases/adder4_ref.v --count 512
+```
+
+`SDC`, `UTILISATION` (default 0.65) and `ASPECT` (core height over width,
+default 0.3) are optional. The core is sized from the cells' area, and the
+met4 straps from the core's width. Tie constants to `snarl__conb_1`, because
+the flow refuses an input on a rail. `make case` runs both commands above on
+the four-bit adder of `tests/cases/`, and `make test` runs it in CI.
+
+`signoff run signoff/snarl.toml` judges only `snarl_demo`, because its routed
+check requires every row cell of the library in the block. A block of your
+own is judged by the flow's own checks (router violations, antennas, RCX-0111
+loops and the stream checks) and by your testbench. The Your own block
+section of the Demonstration block guide gives the details.
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`,
 `lib/` and `verilog/`, and the block netlist into `block/`, and `make schematics`
@@ -92,8 +119,8 @@ freshly generated ones.
 `make test` runs the tcltest suites in `tests/`, whose last line reads
 `N passed, N failed`, then `tclsh tests/mutants.tcl` (also `make mutants`),
 then the pin-access test, which closes with a count of
-the cells and orientations that passed and failed, then the block's
-testbench, then the filler's rail bench with its wells tied
+the cells and orientations that passed, failed and were listed misses, then
+the block's testbench, then `make case`, then the filler's rail bench with its wells tied
 (`tclsh benches/wells.tcl`), then `signoff run signoff/snarl.toml`, whose
 routed check judges the block, then
 `tclsh char/agreement.tcl build/signoff/snarl/report.json`, which fails when a
@@ -101,12 +128,14 @@ Liberty delay or slew lies below sign-off's ngspice figure by more than 1% and
 1 ps, or when the report is not a whole arcs run of snarl with a delay and a
 slew point for every drawn cell with arcs at every corner, and then prints the open items of `signoff/pending`. It builds the
 block first, and fails when the block flow, the unit tests, the mutants, the pin-access
-test, the testbench, the rail bench, sign-off or the agreement reader fails. CI
+test, the testbench, the routed case, the rail bench, sign-off or the
+agreement reader fails. CI
 runs `.ci/run`, which installs the Debian packages it needs and runs
 `make test`.
 
-Each patch in `tests/mutants/` is one deliberate single-token bug in `gen/`
-or `char/`, and its header names the suite that must catch it.
+Each patch in `tests/mutants/` is one deliberate single-token bug in `gen/`,
+`char/`, `access/` or `block/`, and its header names the suite that must
+catch it.
 `tests/mutants.tcl` applies each to a copy of the project under
 `build/mutants/` and runs that suite, which must fail. A mutant that no test
 catches fails the run unless `signoff/pending` lists it as a `mutant:` row,
