@@ -56,7 +56,11 @@ proc demo::gate {cell name args} {
 # Incrementer: an inverting maj3i_1 ripple of alternating polarity. An even
 # bit takes the true carry and gives its complement, an odd bit the reverse,
 # so the third maj3i_1 input is tied low on even bits and high on odd bits.
+# An odd width would leave the complemented carry on CO, so it is refused.
 proc demo::incrementer {bits} {
+    if {![string is entier -strict $bits] || $bits < 2 || $bits % 2} {
+        error "demo: the incrementer needs an even whole number of bits, 2 or more, not \"$bits\""
+    }
     port input A $bits
     port input CI
     port output S $bits

@@ -6,12 +6,16 @@ namespace eval extraction {
     # routes of a net close a loop on a pin, and then goes on to write
     # parasitics for that net that are wrong, so every such warning is a
     # fault that names the net and the pin. An RCX-0111 line that cannot be
-    # read, a log without the end of the extraction and a log without the
-    # closing line are faults too.
+    # read, any other warning or error of OpenRCX, a log without the end of
+    # the extraction and a log without the closing line are faults too.
     proc finish_faults {text} {
         set faults {}
         foreach line [split $text \n] {
             set line [string trim $line]
+            if {[regexp {^\[(WARNING|ERROR) (RCX-\d+)\]} $line -> kind code] && $code ne "RCX-0111"} {
+                lappend faults "OpenRCX: [string tolower $kind] $code, which a clean extraction never gives: $line"
+                continue
+            }
             if {[string first RCX-0111 $line] < 0} {
                 continue
             }
