@@ -28,12 +28,12 @@ rect ndc 0.82 0.335 0.99 0.505
 rect pdc 0.82 1.52 0.99 1.69
 rect pdc 0.82 1.86 0.99 2.03
 rect locali 0.82 0.255 0.99 2.11
-rect locali 0.82 0.78 1.235 1.26
+rect locali 0.82 0.765 1.235 1.275
 
 # Input pad
-rect locali 0.145 0.78 0.57 1.26
+rect locali 0.145 0.765 0.57 1.26
 
-pin_label A locali [site_x 0] [track_y 3] input
+pin_label A locali [site_x 0] [track_y 2] input
 supplies
 pin_label Y locali [site_x 2] [track_y 3] output
 finish
