@@ -8,7 +8,7 @@
 # That crossing needs 0.51 um between the li1 of the left ground contact and
 # the A1 contact. The B1 contact therefore sits at the left end of a wide pad,
 # the diffusions take the full 0.135 um inset, and the B1-A1 gap is widened to
-# 0.305 um, which leaves the A2 pad exactly 0.21 um from the A2 gate.
+# 0.305 um, which leaves the A1 pad exactly 0.21 um from the A2 gate.
 #
 # With Y along the bottom, n1 runs along the top of the p-diffusion window, so
 # the supply contact below it reaches VPWR in met1.
