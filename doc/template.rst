@@ -81,20 +81,24 @@ three neighbouring gates at the contacted pitch nearly fill the contact row.
 An output that joins both planes crosses the row in li1 only where the pads
 beside it leave 0.51 um between their li1, about 0.68 um between contact
 centres. ``snarl__o21ai_1`` makes that room by drawing its outer pad wide
-towards the cell edge. ``snarl__a21oi_1`` joins its output in met1 instead,
-over the left end of its A1 pin.
+towards the cell edge. ``snarl__a21oi_1`` crosses between its B1 and A1
+contacts, and below the row its output needs the same 0.51 um between the
+li1 of the left ground contact and the A1 contact. Its B1 contact therefore
+sits at the left end of a pad that stops 0.105 um inside the cell edge, half
+of poly.2, its diffusions take the full 0.135 um inset, and its B1 and A1
+gates lie 0.305 um apart.
 
 The router reaches a li1 pin through the kit's L1M1 via, whose met1 is
 0.29 um wide and must stay 0.14 um from other met1. A pin under a met1 bar
-therefore needs room for that via beside the bar. In ``snarl__a21oi_1`` the
-A1 pin reaches right over the A2 gate to x = 1.335 um and takes the via at
-x = 1.15 um, 0.185 um clear of the output's bar, and the A2 pad is drawn wide
-towards the cell edge to make that room.
+therefore needs room for that via beside the bar.
 
 The n-diffusion window is 0.52 um tall and holds one level of li1, so a node
 whose two n-side contacts lie on either side of another contact is joined in
 met1 (``snarl__o21ai_1`` joins its inner node so). The p-diffusion window
-holds a li1 run along its bottom with contacts above it. Every figure of a
+holds a li1 run along its bottom with contacts above it, and one along its top
+with contacts below it. ``snarl__a21oi_1`` runs its output along the bottom
+and its node n1 along the top, so the supply contact between them reaches
+VPWR through an mcon and a met1 stub of the VPWR pin. Every figure of a
 cell script lies on Magic's 5 nm grid, because Magic rounds other figures
 without a warning.
 
@@ -115,6 +119,23 @@ leaves 0.365 um where a li1 line and its spacing need 0.51 um. The LEF of
 bars as met1 under OBS. Pin A is labelled at x = 1.15 um, y = 1.53 um, and its
 li1 holds the via squares of the grid points (1.15, 1.19), (1.15, 1.53),
 (1.61, 1.53) and (2.07, 1.53). Pin B is labelled at (1.61, 1.19).
+
+An output joined in met1 carries the same hazard, so every output is one li1
+shape too. Every signal pin is labelled on a grid point whose via square its
+li1 holds, as below (x and y in um).
+
+==============  ================================================
+cell            pin labels
+==============  ================================================
+snarl__inv_1    A (0.23, 0.85), Y (1.15, 1.19)
+snarl__a21oi_1  A1 (1.15, 0.85), A2 (1.61, 0.85), B1 (0.23, 0.85),
+                Y (0.23, 1.53)
+snarl__o21ai_1  A1 (0.69, 1.19), A2 (1.61, 0.85), B1 (0.23, 0.85),
+                Y (0.23, 1.53)
+snarl__maj3i_1  A (1.15, 1.53), B (1.61, 1.19), CIN (0.23, 1.19),
+                Y (0.69, 1.53)
+snarl__conb_1   HI (0.69, 1.53), LO (0.69, 0.85)
+==============  ================================================
 
 Magic grows npc 0.1 um round every poly contact, and npc.2 asks 0.27 um
 between the npc of neighbouring cells. Every logic cell therefore carries an
@@ -282,31 +303,30 @@ still going, prints the judge's error and exits with 1 without writing a
 report.
 
 The results below come from ``tclsh access/run.tcl`` on the tree of commit
-f3b03fe, two runs at a time, which took 13.7 s.
+5b4bb0c, two runs at a time, which took 14.7 s.
 
 ==============  =======  =======  =======  =======  ==================================
 cell            N        FS       FN       S        note
 ==============  =======  =======  =======  =======  ==================================
 snarl__tap_1    no pin   no pin   no pin   no pin   no signal pin
-snarl__inv_1    fail     fail     fail     fail     A holds no grid point (Y neither)
-snarl__a21oi_1  fail     fail     fail     fail     A1 holds no grid point, Y has met1
-snarl__maj3i_1  pass     pass     pass     pass     A reached on li1
-snarl__o21ai_1  fail     fail     fail     fail     A1, A2 and Y hold no grid point
+snarl__inv_1    pass     pass     pass     pass     A Y reached on li1
+snarl__a21oi_1  pass     pass     pass     pass     A1 A2 B1 Y reached on li1
+snarl__maj3i_1  pass     pass     pass     pass     A B CIN Y reached on li1
+snarl__o21ai_1  pass     pass     pass     pass     A1 A2 B1 Y reached on li1
 snarl__conb_1   pass     pass     pass     pass     see below
 snarl__fill_1   no pin   no pin   no pin   no pin   no signal pin
 ==============  =======  =======  =======  =======  ==================================
 
-The three cells that fail route in every orientation, but their pins break the
-port rule. The li1 pads of pins A and Y of ``snarl__inv_1`` span y = 0.78 to
-1.26 um, which misses the square round the track y = 1.19 um by 0.015 um at
-the top and the square round y = 0.85 um by 0.015 um at the bottom, and the
-rest of Y lies off the grid columns. Pin A1 of ``snarl__a21oi_1`` and
-``snarl__o21ai_1`` spans y = 0.865 to 1.195 um, which holds the square of no
-track. Pin Y of ``snarl__a21oi_1`` carries its met1 link of the two planes as
-port geometry. Pin A2 of ``snarl__o21ai_1`` ends at x = 1.675 um, 0.02 um
-short of the square round x = 1.61 um. No part of its Y holds a square,
-because its li1 run spans y = 1.415 to 1.585 um, between the squares of two
-tracks, and its li1 columns lie off the grid columns.
+At commit f3b03fe, ``snarl__inv_1``, ``snarl__a21oi_1`` and
+``snarl__o21ai_1`` routed in every orientation but failed the port rule. The
+li1 pads of pins A and Y of ``snarl__inv_1`` spanned y = 0.78 to 1.26 um,
+which missed the squares round the tracks y = 0.85 and 1.19 um by 0.015 um
+each. Pin A1 of ``snarl__a21oi_1`` and ``snarl__o21ai_1`` spanned y = 0.865 to
+1.195 um, which holds the square of no track, and pin Y of
+``snarl__a21oi_1`` carried its met1 link of the two planes as port geometry.
+Pin A2 of ``snarl__o21ai_1`` ended at x = 1.675 um, 0.02 um short of the
+square round x = 1.61 um, and its Y run spanned y = 1.415 to 1.585 um, between
+the squares of two tracks.
 
 The pins HI and LO of ``snarl__conb_1`` are li1 columns at x = 0.69 um, HI
 from y = 1.285 um up to the PMOS drain and LO from the NMOS drain up to
