@@ -14,6 +14,6 @@ module snarl__inv_1 (A, Y);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.118489, 0.0708851);
+        (A => Y) = (0.118489, 0.0709079);
     endspecify
 endmodule
