@@ -16,7 +16,10 @@ or edge inputs and 30 more mutations. A case that no test or run covers yet
 says so. For cases 30 to 37, the tests named were also run on the code of
 commit d5c2570, before the repair, and for cases 39 to 47 on the code of
 commit b80278d, where each case's first test failed or hung, except where the
-row says otherwise.
+row says otherwise. Cases 48 to 50 come from a trial that routed an 8-bit
+ripple adder written as a new user would write it, with its carry through
+``snarl__maj3i_1`` as a true majority, and their tests were run on the code of
+commit c7634e1.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +145,13 @@ row says otherwise.
      - Three neighbouring gate pads fill the contact row, so a21oi_1's output
        cannot cross it in li1 where its pads are packed.
      - moderate: met1 inside a cell blocks router tracks
-     - Y of a21oi_1 joins its two halves in met1, and the met1 is part of
-       its pin. o21ai_1 draws its outer pad wide to the cell edge instead,
-       which opens a li1 crossing.
-     - ``signoff run``: lvs, lef and drc on a21oi_1 and o21ai_1.
+     - Y of a21oi_1 first joined its two halves in met1 as part of its pin.
+       Since case 50 it crosses the contact row in li1 between the B1
+       contact, at the left end of a pad 0.105 um inside the cell edge, and
+       A1, and Y is one li1 shape with no met1. o21ai_1 draws its outer pad
+       wide to the cell edge, which opens a li1 crossing.
+     - ``signoff run``: lvs, lef and drc on a21oi_1 and o21ai_1, and
+       ``make access``, which fails a signal pin with met1.
    * - 16
      - Body pins on the tap cell merge with the rails in Magic's LEF, so the
        LEF and the schematic disagree on ports.
@@ -202,7 +208,7 @@ row says otherwise.
        the A2 gate to x 1.335 um, so the router's via lands on A1 at
        x 1.15 um, 0.185 um clear of Y's bar. The cell stays 4 sites and its
        devices are unchanged. A pin-access test now routes a tiny block of
-       every row cell in N, FS, FN and S.
+       every row cell in N, FS, FN and S. Since case 50 Y has no met1 bar.
      - ``make access`` in ``make test``: every signal pin of every drawn
        cell reached in all four orientations. Tests in
        ``tests/access.test``, and the access_pin_covered fault in
@@ -277,7 +283,7 @@ row says otherwise.
        because LVS compares the layout with that same netlist.
      - serious: a wrong block signed off
      - An exhaustive testbench runs the netlist against a behavioural model
-       over all 131,328 vectors.
+       over all of its inputs, 262,400 vectors since the adder was added.
      - The fault ``demo_wrong_connection`` in sign-off's faults check.
    * - 30
      - ``tclsh char/characterise.tcl CELL`` rewrote both libraries with only
@@ -463,3 +469,51 @@ row says otherwise.
        char-13.*, ``tests/generator.test`` parse-3.5 and map-1.13, and the
        mutants access_report_unnamed, access_pins_negated,
        measure_settle_loop, expression_not_known and network_low_return.
+   * - 48
+     - Pin A of ``snarl__maj3i_1`` was two li1 pads, on no site-grid column,
+       joined by a met1 bar that the LEF gave as pin geometry. In the routed
+       adder, OpenRCX printed ``RCX-0111 Net X8[0] has a loop ... on iterm
+       adder_bit0_carry/A`` for three nets, whose extracted parasitics are
+       then wrong, and the flow finished with exit status 0.
+     - serious: wrong parasitics and timing on the carry inputs
+     - The two A gates are joined in li1 along the bottom of the p-diffusion
+       window, so pin A is li1 alone and holds the via square at (1.15,
+       1.53) um. The finish step fails on any RCX-0111 warning and names the
+       net and pin. The pin-access test fails a pin with port geometry on a
+       layer other than li1 or no via square on the site grid.
+     - ``tests/block.test`` finish-* on the kept logs
+       ``tests/cases/finish_rcx_loop.txt`` and ``finish_clean.txt``, and
+       ``tests/access.test`` access-1.7, 8.* and 9.*, where the old
+       maj3i_1 LEF fails on its met1. ``make access`` shows A reached on li1
+       in N, FS, FN and S.
+   * - 49
+     - The block flow could route nothing but ``snarl_demo``: the design,
+       netlist and five rows were fixed, a second design would have written
+       over the first in ``build/block/``, and a 48-cell block of 219 um2
+       stopped in pdngen with ``PDN-0185 Insufficient width (28.52 um) to
+       add straps on layer met4``.
+     - moderate: a user's block cannot be routed
+     - ``make block DESIGN=name NETLIST=path`` routes any structural netlist
+       into ``build/block/NAME/``. The rows and sites come from the cells'
+       area at a stated utilisation and aspect ratio, and the met4 strap
+       pitch from the core width. The testbench takes the netlist, bench,
+       model, top and count of any design.
+     - ``tests/block.test`` pdn-issue, pdn-narrowest, straps-*, core-*,
+       options-*, flow-other-design and testbench-*. ``make case`` routes
+       ``tests/cases/adder4.v`` and runs its exhaustive testbench in CI.
+   * - 50
+     - With the pin rule of case 48 applied to every cell, pins of
+       ``snarl__inv_1`` (A, Y), ``snarl__a21oi_1`` (A1, and Y on met1) and
+       ``snarl__o21ai_1`` (A1, A2, Y) held no via square on the site grid,
+       though all of them route in every orientation.
+     - moderate: a pin that the router reaches off its grid, and a met1
+       output that can close a loop
+     - The three cells were redrawn with the same sites and devices. Every
+       signal pin is li1 alone and holds a via square on the site grid, and
+       a21oi_1's Y crosses the contact row in li1 (case 15). The access test
+       reads ``library:pins:CELL`` rows in ``signoff/pending`` as listed
+       misses of the pin rule alone, never of routing, and fails when a
+       listed cell meets the rule. No such row is left.
+     - ``make access``: every signal pin of every drawn cell reached on li1
+       in N, FS, FN and S, where the code of commit eb3b4d5 failed all 12
+       runs of the three cells. ``tests/access.test`` access-10.*.

@@ -289,7 +289,12 @@ example a missing LEF, a missing ``openroad``, a log that ends early, a port
 line that is missing or cannot be read, or a line of the router's report that
 cannot be read. Each cell and orientation gets one line on the terminal and in
 ``build/access/report.txt``, and a count closes both. ``make access`` fails
-when any run fails, and ``make test`` runs it.
+when any run fails, and ``make test`` runs it. The one exception is a cell
+that ``signoff/pending`` lists in a row ``library:pins:CELL`` whose reason
+starts with ``listed miss:``. Its runs may break the port rule and are
+counted as listed misses, but a run of it that fails to route still fails
+the test, and so does a listed cell that meets the rule in every run, until
+its row is removed. No cell is listed now.
 
 You can run the driver yourself on some cells::
 
