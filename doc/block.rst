@@ -245,11 +245,11 @@ number of 2.38 um rows nearest to the square root of the core area times the
 aspect, which is core height over width, and never less than one. The rows
 then take the fewest whole 0.46 um sites that hold the core area, and never
 fewer than 14, the narrowest core that takes one strap pair. The taps and
-endcaps come on top of that area. For ``snarl_demo``, 306.544 um2 at a
-utilisation of 0.65 gives 471.6 um2, and an aspect of 0.3 gives 5 rows
-(4.997 before rounding) of 87 sites (86.16 before rounding up). The
-floorplan log gives the figures, for example ``block: cell area 306.5440 um2
-at utilisation 0.65 and aspect 0.3, 5 rows of 87 sites, core 40.02 x 11.90
+endcaps come on top of that area. For ``snarl_demo``, 503.608 um2 at a
+utilisation of 0.65 gives 774.8 um2, and an aspect of 0.3 gives 6 rows
+(6.41 before rounding) of 118 sites (117.9 before rounding up). The
+floorplan log gives the figures, for example ``block: cell area 503.6080 um2
+at utilisation 0.65 and aspect 0.3, 6 rows of 118 sites, core 54.28 x 14.28
 um``.
 
 The core origin lies at x = 5.52 um and y = 4.76 um, multiples of 0.46 um
@@ -264,7 +264,7 @@ the block's supply pins. A core holds one pair for each whole 27.6 um, the
 kit's pitch, of its width, and at least one pair. A core narrower than
 27.6 um takes its own width as the pitch, so its two straps lie at a quarter
 and three quarters of it. The pairs are centred in the core. ``snarl_demo``'s
-core of 40.02 um has one pair at an offset of 13.11 um from the core's left
+core of 54.28 um has one pair at an offset of 20.24 um from the core's left
 edge. With the kit's fixed offset of 13.8 um, pdngen stopped with
 ``PDN-0185 Insufficient width`` on every core narrower than 29.2 um.
 
@@ -316,8 +316,8 @@ Its carry runs through four ``snarl__maj3i_1`` with every input driven, as
 true majorities of alternating polarity, and each sum is the XNOR of the
 operands combined with the carry by an ``a21oi_1`` and ``o21ai_1`` pair.
 
-The figures below come from ``make case`` on commit 93b19fb, which took
-75 s, 73 s of it in detailed routing. Its extraction printed no RCX-0111
+The figures below come from ``make case`` on the tree of commit 091f743.
+Its detailed routing took 15.2 s, and its extraction printed no RCX-0111
 warning.
 
 =====================  ===================================================
@@ -329,9 +329,9 @@ cell area              112.7644 um2 of logic and tie cells
 rows                   3 rows of 53 sites, core 24.38 x 7.14 um
 utilisation            70% with taps, before fillers
 straps                 one pair, pitch 24.38 um, offset 6.095 um
-wire length            395.1 um (met1 76.4, met2 165.5, met3 147.2, met4 6.1)
+wire length            368.7 um (met1 92.6, met2 156.4, met3 115.0, met4 4.8)
 antenna violations     0
-worst delay at tt      1.081 ns, B[0] to S[3] through three carries
+worst delay at tt      1.082 ns, B[0] to S[3] through three carries
 testbench              512 vectors, 0 mismatches
 =====================  ===================================================
 
@@ -349,82 +349,79 @@ and the run that settled it.
 ============================  =====  ==========
 taps                          count  area (um2)
 ============================  =====  ==========
-endcaps (rows 0, 2 and 4)     6      13.1376
-taps inside the rows          3      6.5688
-total                         9      19.7064
+endcaps (rows 0, 2, 4 and 5)  8      17.5168
+taps inside the rows          4      8.7584
+total                         12     26.2752
 ============================  =====  ==========
 
-The taps cost 6.4% of the 306.544 um2 of logic and tie cells, and the
-endcaps 4.3%. Endcaps on all five rows would have taken 10, and 7.1%.
+Row 5, the top row, is flipped but has no upright row above it, so it keeps
+its endcaps. The taps cost 5.2% of the 503.608 um2 of logic and tie cells,
+and the endcaps 3.5%. Endcaps on all six rows would have taken 12, and 5.2%
+on their own.
 
 Results
 -------
 
-The figures below come from ``make block`` on commit 40365a1, and the
-verdicts from the ``make test`` run of that commit. The ``.ci/run`` of commit
-f81e219 on a clean clone, held to 2 cores, gave the same figures and
-verdicts, and its block flow took 17 s. They predate the adder, whose
-figures are given under Adder below.
+The figures below come from ``make block`` on the tree of commit 091f743,
+whose detailed routing took 130.9 s, and the routed check from the
+``signoff run signoff/snarl.toml`` of that tree. The finish log has no
+RCX-0111 warning.
 
 =====================  ===================================================
 figure                 value
 =====================  ===================================================
-rows                   5 rows of 87 sites (40.02 um)
-core                   40.02 x 11.90 um, 476.238 um2
-die                    51.06 x 21.42 um
-cells                  68 logic and tie cells, 9 taps, 137 fillers
-cell area              306.544 um2 of logic and tie cells, 326 um2 with taps
-utilisation            69% with taps, before fillers
-wire length            909.7 um (met1 241.6, met2 428.9, met3 239.2)
+rows                   6 rows of 118 sites (54.28 um)
+core                   54.28 x 14.28 um, 775.118 um2
+die                    65.32 x 23.80 um
+cells                  108 logic and tie cells, 12 taps, 224 fillers
+cell area              503.608 um2 of logic and tie cells, 530 um2 with taps
+utilisation            68% with taps, before fillers
+wire length            1623.7 um (met1 468.7, met2 753.3, met3 396.3,
+                       met4 5.4)
 antenna violations     0
-worst delay at tt      3.718 ns, A[0] to S[15] through all 16 carries
-routed check           DRC clean (Magic and KLayout), LVS 376 devices match
-testbench              131,328 vectors, 0 mismatches
+worst delay at tt      3.700 ns, A[0] to S[15] through all 16 carries
+routed check           DRC clean (Magic and KLayout), LVS 632 devices match
+testbench              262,400 vectors, 0 mismatches, on the committed
+                       netlist and on the routed one
 =====================  ===================================================
 
 ==============  =====  ==========
 cell            count  area (um2)
 ==============  =====  ==========
-snarl__maj3i_1  16     105.1008
-snarl__a21oi_1  13     56.9296
-snarl__o21ai_1  15     65.6880
-snarl__inv_1    21     68.9724
+snarl__maj3i_1  32     210.2016
+snarl__a21oi_1  21     91.9632
+snarl__o21ai_1  19     83.2048
+snarl__inv_1    33     108.3852
 snarl__conb_1   3      9.8532
-snarl__tap_1    9      19.7064
-snarl__fill_1   137    149.9876
+snarl__tap_1    12     26.2752
+snarl__fill_1   224    245.2352
 ==============  =====  ==========
 
 The cell areas are OpenROAD's ``report_cell_usage``, and each equals the count
-times the sites times 1.0948 um2 (16 x 6 x 1.0948 = 105.1008 um2 for
+times the sites times 1.0948 um2 (32 x 6 x 1.0948 = 210.2016 um2 for
 maj3i_1). The wire length is OpenROAD's ``report_wire_length`` after detailed
-routing. The detailed router's own count in ``route.log`` is 915 um (met1
-242, met2 430, met3 242), within 3 um a layer of it. For the delay, bilinear interpolation of the typical Liberty's
-default CIN to Y cell_fall table of maj3i_1 at the 0.2968 ns input slew and
-0.0074 pF load that OpenSTA reports for ``bit1_carry`` gives 0.1672 ns,
-against OpenSTA's 0.1670 ns. The delay has not been simulated in ngspice on
-the extracted block.
+routing. For the delay, bilinear interpolation of the typical Liberty's
+default CIN to Y cell_fall table of maj3i_1 at the 0.4600 ns input slew and
+0.0091 pF load that OpenSTA reports for ``adder_bit1_carry`` gives
+0.2213 ns, against OpenSTA's 0.2208 ns, which OpenSTA takes at the effective
+load of the extracted net. The same check at commit 40365a1 gave 0.1672 ns
+against 0.1670 ns for ``bit1_carry`` of the incrementer. The delay has not
+been simulated in ngspice on the extracted block.
 
 Adder
 ~~~~~
 
-The figures below come from ``tclsh block/flow.tcl`` on commit cdb092c. Its
-finish step failed on four RCX-0111 warnings, all on pin A of maj3i_1, for
-the nets X8[0], X8[3] and X8[7], so the block was not streamed and the
-delays are timed with the parasitics that OpenRCX wrote for those three
-nets, which are wrong. The finish step prints the adder's worst delay and
-cell area itself, from ``report_checks`` between the adder's ports and from
-the masters of the instances named ``adder_*``.
+The finish step prints the adder's worst delay and cell area itself, from
+``report_checks`` between the adder's ports and from the masters of the
+instances named ``adder_*``. The figures come from the same run as the
+Results above. At commit cdb092c, before pin A of maj3i_1 was redrawn, the
+same run failed in the finish step on four RCX-0111 warnings, all on pin A
+of maj3i_1, for the nets X8[0], X8[3] and X8[7].
 
 =====================  ===================================================
 figure                 value
 =====================  ===================================================
 adder cells            40: 16 maj3i_1, 12 inv_1, 8 a21oi_1, 4 o21ai_1
 adder cell area        197.064 um2 (180 sites)
-adder worst delay, tt  2.979 ns, X8[0] to S8[7] through all eight carries
-block cells            108 logic and tie cells, 13 taps, 224 fillers
-block cell area        503.608 um2 of logic and tie cells, 532 um2 with taps
-rows                   5 rows of 142 sites (65.32 um)
-block worst delay, tt  3.662 ns, A[0] to S[15]
-testbench              262,400 vectors, 0 mismatches, on the committed
-                       netlist and on the routed one
+adder worst delay, tt  2.909 ns, X8[0] to S8[7] through all eight carries
 =====================  ===================================================
