@@ -11,7 +11,7 @@ by the routed check of ``signoff run signoff/snarl.toml``, which runs the
 kit's DRC (Magic's full rules and the KLayout deck) and LVS on it.
 
 .. image:: block.png
-   :alt: snarl_demo after routing, five rows with met4 straps
+   :alt: snarl_demo after routing, six rows with met4 straps
 
 The picture shows the routed block as KLayout renders its GDS, without the
 implant, well and marker layers. You redraw it with ``make picture``, which
