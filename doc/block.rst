@@ -299,8 +299,10 @@ Note that a design given without its netlist is refused, because the default
 netlist holds only ``snarl_demo``. ``block/generic.sdc`` times every path
 from port to port on a virtual clock of 5 ns, with a 0.1 ns transition on
 every input and a 0.005 pF load on every output, and ``snarl_demo`` is timed
-with it too. The netlist must tie constants to ``snarl__conb_1``, because
-the connection check refuses an input on a rail.
+with it too. A design with a clock port needs its own constraints through
+``SDC``, because the generic file times a clock pin as one more input. The
+netlist must tie constants to ``snarl__conb_1``, because the connection
+check refuses an input on a rail.
 
 ``signoff run`` judges only ``snarl_demo``, because its routed check needs
 every row cell of the library in the block. A block of your own is judged by
