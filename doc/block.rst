@@ -102,7 +102,7 @@ snarl__inv_1    33     the sum of each even incrementer bit (8), the operand of
                        operands of each odd adder bit (8)
 snarl__conb_1   3      ties: one for bits 0 to 7, one for bits 8 to 15 and one
                        for the encoder
-snarl__tap_1    13     endcaps and taps, inserted by the flow
+snarl__tap_1    12     endcaps and taps, inserted by the flow
 snarl__fill_1   224    gaps between cells, inserted by the flow
 ==============  =====  ============================================================
 
