@@ -152,6 +152,8 @@ carries a bound by count instead.
 | commit c0a0bfa, held to 2 cores with `taskset -c 0,1` | 674 s | SIGNOFF OPEN |
 | commit bcd4976, 8 cores | 842 s | SIGNOFF OPEN |
 | commit 44cb664, held to 2 cores with `taskset -c 0,1` | 836 s | SIGNOFF OPEN |
+| commit 664a3de, 8 cores | 893 s | SIGNOFF OPEN |
+| commit 965bec4, held to 2 cores with `taskset -c 0,1` | 981 s | SIGNOFF OPEN |
 
 The runs up to commit a8c11b9 left open the routed block and the area goal
 of `snarl__a21oi_1`. The run of commit a8c11b9 is the first with the
@@ -163,5 +165,9 @@ took 17 s and its faults check 328 s. The run of commit c0a0bfa is the first wit
 mutants, all 13 of them caught, and its faults check took 314 s. The run of commit 44cb664 is the first
 after the repairs of the block flow, the agreement reader and the cell
 description, with 647 unit tests and 18 mutants, all caught, and its faults
-check took 342 s. The cell areas above are those that sign-off measured in
-these runs.
+check took 342 s. The runs of commits 664a3de and 965bec4 are the first
+with the adder in the block, the pins of every cell on li1 and on the site
+grid, and the routed case of `make case`, with 748 unit tests and 22
+mutants, all caught. On 2 cores the block's detailed routing took 93.5 s and
+the faults check 360 s. The cell areas above are those that sign-off measured
+in these runs.
