@@ -1,7 +1,6 @@
 # Block results
 
 source [file join $::env(SNARL_ROOT) block step.tcl]
-source [file join $root block connected.tcl]
 read_step 4_route
 block_check_liberty [ord::get_db_block]
 
