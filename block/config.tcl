@@ -93,13 +93,17 @@ proc block_options {arguments} {
 # Rows and sites of a core that holds AREA um2 of cells at UTILISATION, with
 # its height over its width near ASPECT. The rows are rounded to the nearest
 # whole row and the sites rounded up, so the utilisation is never exceeded.
-proc block_core {area utilisation aspect} {
+# HEIGHT is the row height, SNARL's unless given.
+proc block_core {area utilisation aspect {height {}}} {
     global site rowHeight minimumSites
+    if {$height eq ""} {
+        set height $rowHeight
+    }
     set coreArea [expr {$area / $utilisation}]
-    set rows [expr {max(1, round(sqrt($coreArea * $aspect) / $rowHeight))}]
+    set rows [expr {max(1, round(sqrt($coreArea * $aspect) / $height))}]
 
     # Drop a float residue of 1e-6 sites, so an exact fit takes no extra site
-    set sites [expr {int(ceil($coreArea / ($rows * $rowHeight) / $site - 1e-6))}]
+    set sites [expr {int(ceil($coreArea / ($rows * $height) / $site - 1e-6))}]
     return [list $rows [expr {max($sites, $minimumSites)}]]
 }
 
