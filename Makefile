@@ -88,7 +88,7 @@ ASPECT ?= $(word 5,$(BLOCK_DEFAULTS))
 BLOCK := $(BUILD)/block/$(DESIGN)
 BLOCK_SETTINGS := $(NETLIST) $(SDC) $(UTILISATION) $(ASPECT)
 BLOCK_FLOW := $(addprefix block/,flow.tcl config.tcl step.tcl connected.tcl gds.tcl extraction.tcl floorplan.tcl \
-	power.tcl place.tcl route.tcl finish.tcl stream.tcl)
+	power.tcl place.tcl route.tcl finish.tcl figures.tcl reports.tcl stream.tcl)
 block: $(BLOCK)/$(DESIGN).gds
 
 $(BLOCK)/$(DESIGN).odb $(BLOCK)/$(DESIGN).def $(BLOCK)/$(DESIGN).gds &: \

@@ -29,6 +29,19 @@ set fillCell snarl__fill_1
 set tapDistance 29.9
 set flippedEndcaps 0
 
+# Figures: the corners timed, each with its Liberty name, the toggle rate of
+# every input in each clock period for the energy, and the parts of a design
+# timed on their own. A design without parts of its own is timed whole.
+set corners {tt tt_025C_1v80 ss ss_100C_1v60}
+set activity 0.5
+set parts {
+    snarl_demo {
+        incrementer {{A[*] CI} {S[*] CO}}
+        encoder {{R[*]} {Y[*] V}}
+        adder {{X8[*] Y8[*] C8} {S8[*] CO8}}
+    }
+}
+
 # Power: met1 follow-pin rails and met4 straps at the kit's width and pitch
 set strapWidth 1.6
 set strapPitch 27.6
@@ -119,6 +132,20 @@ proc block_straps {width} {
     set pitch [expr {min($strapPitch, $width)}]
     set offset [expr {($width - ($pairs - 0.5) * $pitch) / 2}]
     return [list $pairs [expr {round($pitch * 1000) / 1000.0}] [expr {round($offset * 1000) / 1000.0}]]
+}
+
+# Parts of a design as name, input ports and output ports, for the figures
+# step
+proc block_parts {design} {
+    global parts
+    if {![dict exists $parts $design]} {
+        return {block * *}
+    }
+    set list {}
+    dict for {part ports} [dict get $parts $design] {
+        lappend list $part {*}$ports
+    }
+    return $list
 }
 
 # Print the defaults named when run as a script, for the Makefile

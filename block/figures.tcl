@@ -54,9 +54,18 @@ report_parasitic_annotation
 
 # Worst two paths of each part at each corner. A part whose ports match
 # nothing would time nothing, so it stops the script.
+proc part_ports {patterns direction} {
+    set ports {}
+    foreach port [get_ports -quiet $patterns] {
+        if {[get_property $port direction] eq $direction} {
+            lappend ports $port
+        }
+    }
+    return $ports
+}
 foreach {part inputs outputs} $parts {
-    set from [get_ports -quiet $inputs]
-    set to [get_ports -quiet $outputs]
+    set from [part_ports $inputs input]
+    set to [part_ports $outputs output]
     if {![llength $from] || ![llength $to]} {
         error "figures: part $part has no ports $inputs or no ports $outputs"
     }

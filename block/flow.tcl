@@ -5,6 +5,7 @@ set build [expr {[info exists env(SNARL_BUILD)] ? [file normalize $env(SNARL_BUI
 source [file join $root block config.tcl]
 source [file join $root block gds.tcl]
 source [file join $root block extraction.tcl]
+source [file join $root block reports.tcl]
 
 proc fail {message} {
     puts "block: $message"
@@ -51,9 +52,13 @@ foreach cell $cells {
         fail "GDS of $cell: $message"
     }
 }
-set liberty [file join $build lib snarl__tt_025C_1v80.lib]
-if {![file readable $liberty]} {
-    fail "no Liberty at $liberty"
+set libraries {}
+foreach {corner name} $corners {
+    set liberty [file join $build lib snarl__$name.lib]
+    if {![file readable $liberty]} {
+        fail "no Liberty at $liberty"
+    }
+    lappend libraries $corner $liberty
 }
 
 # Steps, each run in a fresh folder with a log of its own. The last good
@@ -64,6 +69,7 @@ set steps {
     place {openroad -no_init -exit}
     route {openroad -no_init -exit}
     finish {openroad -no_init -exit}
+    figures {openroad -no_init -exit}
     stream {magic -dnull -noconsole -rcfile MAGICRC}
 }
 set run $folder.new
@@ -78,6 +84,12 @@ set env(SNARL_NETLIST) [dict get $options netlist]
 set env(SNARL_SDC) [dict get $options constraints]
 set env(SNARL_UTILISATION) [dict get $options utilisation]
 set env(SNARL_ASPECT) [dict get $options aspect]
+set env(FIGURES_DB) [file join $run $design.odb]
+set env(FIGURES_SPEF) [file join $run $design.spef]
+set env(FIGURES_SDC) [dict get $options constraints]
+set env(FIGURES_LIBERTY) $libraries
+set env(FIGURES_PARTS) [block_parts $design]
+set env(FIGURES_ACTIVITY) $activity
 foreach {step command} $steps {
     set command [string map [list MAGICRC $magicrc] $command]
     set script [file join $root block $step.tcl]
@@ -92,17 +104,21 @@ foreach {step command} $steps {
     close $channel
 
     # Judge the step by its exit status, its closing line and, for the
-    # finish, its extraction and, for the stream, its log and its GDS
+    # finish, its extraction, for the figures, its reports and, for the
+    # stream, its log and its GDS
     set faults {}
     if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         lappend faults "[lindex $command 0] exited with status [lindex [dict get $options -errorcode] 2]"
     } elseif {$failed} {
         lappend faults $message
-    } elseif {![regexp -line {^(block|stream): wrote } $text]} {
+    } elseif {![regexp -line {^(block|stream): wrote |^figures: done$} $text]} {
         lappend faults "the log has no line that names what the step wrote"
     }
     if {$step eq "finish"} {
         lappend faults {*}[extraction::finish_faults $text]
+    }
+    if {$step eq "figures" && [catch {reports::figures $text} figures]} {
+        lappend faults $figures
     }
     if {$step eq "stream"} {
         lappend faults {*}[gds::stream_faults $text $cells $build $run $design]
@@ -115,6 +131,9 @@ foreach {step command} $steps {
         fail "step $step failed after $seconds s, see $log"
     }
     puts [format "block: %s done in %.1f s" $step $seconds]
+    if {$step eq "figures"} {
+        puts [reports::summary $figures]
+    }
 }
 
 # Replace the last good block

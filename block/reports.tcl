@@ -84,7 +84,8 @@ namespace eval reports {
         }
         lassign $total totalCount totalArea
         if {$counts != $totalCount || abs($areas - $totalArea) > 0.01 * [llength $lines]} {
-            error "figures: the cell types add up to $counts cells and $areas um2, not to the total row of $totalCount cells and $totalArea um2"
+            error [format "figures: the cell types add up to %d cells and %.2f um2, not to the total row of %d cells and %.2f um2" \
+                $counts $areas $totalCount $totalArea]
         }
         if {!$count} {
             error "figures: the cell report has no logic cell"
@@ -301,5 +302,24 @@ namespace eval reports {
         dict set figures parts $parts
         dict set figures power [power {*}[section $sections {^power }]]
         return $figures
+    }
+
+    # Lines of the flow's summary of a figures dict
+    proc summary {figures} {
+        set lines {}
+        dict with figures {
+            lappend lines [format "block: %d logic cells, %.2f um2, core %.3f x %.3f um, %.1f um of wire" \
+                [dict get $cells count] [dict get $cells area] [dict get $core width] [dict get $core height] \
+                [dict get $wires total]]
+            dict for {part corners} $parts {
+                dict for {corner path} $corners {
+                    lappend lines [format "block: %s at %s %.4f ns, %s to %s" $part $corner \
+                        [dict get $path arrival] [dict get $path start] [dict get $path end]]
+                }
+            }
+            lappend lines [format "block: %.4f pJ in each %g ns period at %s, every input toggling at %g a period" \
+                [dict get $power energy] [dict get $power period] [dict get $power corner] [dict get $power activity]]
+        }
+        return [join $lines \n]
     }
 }
