@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench case test unit mutants signoff agreement pending clean FORCE
+.PHONY: all schematics netlists layouts extract characterise views access demo block hd picture testbench case test unit mutants signoff agreement pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -104,6 +104,14 @@ $(BUILD)/block/$(DESIGN).settings: FORCE
 	@echo '$(BLOCK_SETTINGS)' | cmp -s - $@ || echo '$(BLOCK_SETTINGS)' > $@
 
 FORCE:
+
+# The behavioural model of the demonstration block routed on the kit's hd
+# library with OpenROAD-flow-scripts, at the block's utilisation, and its figures
+hd: $(BUILD)/hd/figures.log
+
+$(BUILD)/hd/figures.log: block/snarl_demo_ref.v block/generic.sdc $(wildcard block/hd/*) \
+	    block/figures.tcl block/reports.tcl block/config.tcl block/connected.tcl
+	tclsh block/hd/run.tcl
 
 # Picture of the routed demonstration block for the block guide
 PYTHON_EXE ?= python3
