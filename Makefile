@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench case test unit mutants signoff agreement pending clean FORCE
+.PHONY: all schematics netlists layouts extract characterise views access demo block picture testbench case compare test unit mutants signoff agreement pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -120,6 +120,10 @@ case:
 	$(MAKE) --no-print-directory block DESIGN=adder4 NETLIST=tests/cases/adder4.v
 	tclsh block/testbench.tcl --netlist $(BUILD)/block/adder4/adder4_routed.v --top adder4 \
 	    --bench tests/cases/adder4_tb.v --model tests/cases/adder4_ref.v --count 512
+
+# snarl_demo against the same functions on hd, from the two figures logs
+compare:
+	tclsh block/compare.tcl --hd $(BUILD)/hd/figures.log --snarl $(BUILD)/block/snarl_demo/figures.log
 
 # Pin access of every row cell in each row orientation, one openroad run a
 # cell and orientation under build/access

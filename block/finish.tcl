@@ -36,26 +36,9 @@ write_spef $spef
 read_spef $spef
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
 
-# Time snarl_demo's adder alone. An empty port list would time the whole
-# block, so it stops the step. The path is read before report_checks, because
-# reading it afterwards crashed OpenROAD 26Q2.
+# Sum the cell area of snarl_demo's adder, whose instances are named adder_*.
+# The figures step times it.
 if {$design eq "snarl_demo"} {
-    set adderInputs [get_ports -quiet {X8[*] Y8[*] C8}]
-    set adderOutputs [get_ports -quiet {S8[*] CO8}]
-    if {![llength $adderInputs] || ![llength $adderOutputs]} {
-        error "block: $design has no adder ports X8, Y8, C8, S8 and CO8"
-    }
-    set adderPath [lindex [find_timing_paths -path_delay max -from $adderInputs -to $adderOutputs] 0]
-    if {$adderPath eq ""} {
-        error "block: no timed path from the adder's inputs to its outputs"
-    }
-    set adderEnd [lindex [get_property $adderPath points] end]
-    set adderDelay [format "block: adder worst delay %.4f ns, %s to %s" [get_property $adderEnd arrival] \
-        [get_full_name [get_property $adderPath startpoint]] [get_full_name [get_property $adderEnd pin]]]
-    report_checks -path_delay max -from $adderInputs -to $adderOutputs -fields {slew cap input_pins} -digits 4
-    puts $adderDelay
-
-    # Sum the cell area of the adder's instances
     set block [ord::get_db_block]
     set units [$block getDefUnits]
     set adderCells 0
