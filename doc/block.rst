@@ -180,8 +180,10 @@ route       openroad  global and detailed routing on met1 to met4, fails on
                       any violation that the router leaves, then fillers
 finish      openroad  ``snarl_demo.odb``, ``.def``, routed Verilog
                       (``snarl_demo_routed.v``), reports, antenna check,
-                      extraction, timing of the block and of the adder
-                      alone, and the adder's cell area
+                      extraction, the block's worst path at tt and the
+                      adder's cell area
+figures     openroad  ``figures.log``: cells, core, wire length, the worst
+                      paths of each part at tt and ss, and the power at tt
 stream      magic     ``snarl_demo.gds`` from the DEF and the cells' GDS
 ==========  ========  =====================================================
 
@@ -212,6 +214,9 @@ an output port that nothing drives       floorplan   the port and its net
 an input port that reaches no gate       floorplan   the port and its net
 a loop of a net's routes on a pin        finish      the net, the pin and the
 (OpenRCX warning RCX-0111)                           place
+a figures report that cannot be read,    figures     the line, the section or
+a missing section, a driver without                  the drivers
+parasitics, or no switching power
 an error or warning line in Magic's log  stream      the line and the cell's GDS
 a streamed GDS that is not whole or      stream      the GDS and the structure
 lacks the design or a cell that the DEF
@@ -364,8 +369,8 @@ on their own.
 Results
 -------
 
-The figures below come from ``make block`` on the tree of commit 091f743,
-whose detailed routing took 130.9 s, and the routed check from the
+The figures below come from ``make block`` on the tree of commit COMMIT,
+whose detailed routing took ROUTE s, and the routed check from the
 ``signoff run signoff/snarl.toml`` of that tree. The finish log has no
 RCX-0111 warning.
 
@@ -402,23 +407,59 @@ snarl__fill_1   224    245.2352
 The cell areas are OpenROAD's ``report_cell_usage``, and each equals the count
 times the sites times 1.0948 um2 (32 x 6 x 1.0948 = 210.2016 um2 for
 maj3i_1). The wire length is OpenROAD's ``report_wire_length`` after detailed
-routing. For the delay, bilinear interpolation of the typical Liberty's
-default CIN to Y cell_fall table of maj3i_1 at the 0.4600 ns input slew and
-0.0091 pF load that OpenSTA reports for ``adder_bit1_carry`` gives
-0.2213 ns, against OpenSTA's 0.2208 ns, which OpenSTA takes at the effective
-load of the extracted net. The same check at commit 40365a1 gave 0.1672 ns
-against 0.1670 ns for ``bit1_carry`` of the incrementer. The delay has not
-been simulated in ngspice on the extracted block.
+routing.
+
+Timing
+~~~~~~
+
+The figures step times each part of the block on its own, from the part's
+input ports to its output ports, with both SNARL Liberty files and the
+parasitics that the finish step extracted. One extraction serves both
+corners, because the sky130hd rules give one RC corner. The constraints are
+those of ``block/generic.sdc`` (0.1 ns on every input, 0.005 pF on every
+output), and the flow prints one line for each part and corner, for example
+``block: incrementer at tt 3.7000 ns, A[0] to S[15]``. The figures below
+come from the same run as the Results above.
+
+===========  ==================  ==============  ==============
+part         worst path          tt_025C_1v80    ss_100C_1v60
+===========  ==================  ==============  ==============
+incrementer  A[0] to S[15]       3.7000 ns       5.9188 ns
+encoder      R[5] to V           0.6513 ns       1.0257 ns
+adder        X8[0] to S8[7] (tt) 2.9093 ns       4.5141 ns
+             Y8[0] to S8[7] (ss)
+===========  ==================  ==============  ==============
+
+Each path delay has been checked at one point against a calculation that
+does not come from OpenSTA.
+
+=======================  ==============================================  ==========  ==========
+figure                   second figure                                   second      OpenSTA
+=======================  ==============================================  ==========  ==========
+incrementer at tt        DECKTEXT                                        DECKNS      3.7000 ns
+``adder_bit1_carry`` at  bilinear interpolation of the default CIN to    0.2213 ns   0.2208 ns
+tt, CIN to Y             Y cell_fall table of maj3i_1 at 0.4600 ns and
+                         0.0091 pF (commit 091f743)
+``bit1_carry`` at ss,    the same on the ss Liberty at 0.3785 ns and     0.2933 ns   0.2926 ns
+CIN to Y                 0.0085 pF, for the default arc and the arc
+                         ``when !A&B`` (the arc ``when A&!B`` gives
+                         0.2736 ns)
+=======================  ==============================================  ==========  ==========
+
+OpenSTA takes each stage at the effective load of the extracted net, which
+is why it lies a little below the interpolation at the net's total load.
+
+DECKPARA
 
 Adder
 ~~~~~
 
-The finish step prints the adder's worst delay and cell area itself, from
-``report_checks`` between the adder's ports and from the masters of the
-instances named ``adder_*``. The figures come from the same run as the
-Results above. At commit cdb092c, before pin A of maj3i_1 was redrawn, the
-same run failed in the finish step on four RCX-0111 warnings, all on pin A
-of maj3i_1, for the nets X8[0], X8[3] and X8[7].
+The finish step prints the adder's cell area from the masters of the
+instances named ``adder_*``, and the figures step times it as one of the
+parts. The figures come from the same run as the Results above. At commit
+cdb092c, before pin A of maj3i_1 was redrawn, the block flow failed in the
+finish step on four RCX-0111 warnings, all on pin A of maj3i_1, for the nets
+X8[0], X8[3] and X8[7].
 
 =====================  ===================================================
 figure                 value
@@ -427,3 +468,106 @@ adder cells            40: 16 maj3i_1, 12 inv_1, 8 a21oi_1, 4 o21ai_1
 adder cell area        197.064 um2 (180 sites)
 adder worst delay, tt  2.909 ns, X8[0] to S8[7] through all eight carries
 =====================  ===================================================
+
+Against sky130_fd_sc_hd
+-----------------------
+
+The same three functions are routed on the kit's own hd library for
+comparison. ``make hd`` runs ``block/hd/run.tcl``, which takes the
+behavioural model ``block/snarl_demo_ref.v`` through the sky130hd platform
+of OpenROAD-flow-scripts, with the design settings of ``block/hd/config.mk``.
+Yosys and ABC synthesise it for area (``ABC_AREA``) onto hd at tt, with the
+platform's adder map, so the sums use ``fa_1`` and ``ha_1``. The platform
+leaves out the lpflow and probe cells, and it inserts its own taps
+(``tapvpwrvgnd_1``) and fill cells. The differences from the platform's
+defaults are listed below.
+
+===================  ===========================================================
+setting              reason
+===================  ===========================================================
+core and die         sized by the driver from the synthesised cell area at
+                     snarl_demo's utilisation of 0.65 and aspect of 0.3, with
+                     the rule of SNARL's flow on 2.72 um rows, because ORFS's
+                     own sizing gave 89% on this small core
+power grid           ``block/hd/pdn.tcl``, met1 rails and met4 strap pairs
+                     spaced as in SNARL's flow, because the platform's met5
+                     grid does not fit a core 13.6 um tall
+port buffers         none (``DONT_BUFFER_PORTS``), as in snarl_demo
+===================  ===========================================================
+
+The driver then runs the figures script of SNARL's flow on the routed hd
+block, with the kit's tt_025C_1v80 and ss_100C_1v60 Liberty files and the
+parasitics that ORFS extracted with the same sky130hd rules. It fails when
+the detailed route leaves a violation or ``check_antennas`` reports one.
+``make compare`` runs ``block/compare.tcl`` on the two figures logs, and
+``make test`` runs both. Note that the hd block is judged only by the
+router's own check and the antenna check. Neither the kit's DRC decks nor
+LVS have been run on it, and the detailed router warns that it ignores the
+platform's LEF58 enclosure rules of the vias (DRT-0349).
+
+The figures below come from ``make block`` and ``make hd`` on the tree of
+commit COMMIT, printed by ``make compare``. The cell counts and areas are
+the logic and tie cells, without taps and fillers. The energy is that of one
+5 ns period of the virtual clock at tt, with every input toggling at a rate
+of 0.5 a period, the internal and switching power of OpenSTA's
+``report_power`` times the period. Leakage, below 1 nW on both blocks, is
+left out.
+
+===============================  ===========  ===========  ========
+figure                           hd           SNARL        SNARL/hd
+===============================  ===========  ===========  ========
+logic and tie cells              52           108          2.077
+cell area (um2)                  467.95       503.61       1.076
+core area (um2)                  725.70       775.12       1.068
+wire length (um)                 924.3        1623.7       1.757
+incrementer at tt (ns)           2.9838       3.7000       1.240
+incrementer at ss (ns)           6.4178       5.9188       0.922
+encoder at tt (ns)               0.3996       0.6513       1.630
+encoder at ss (ns)               0.7660       1.0257       1.339
+adder at tt (ns)                 3.0748       2.9093       0.946
+adder at ss (ns)                 6.7547       4.5141       0.668
+energy of one operation (pJ)     0.7952       1.4473       1.820
+===============================  ===========  ===========  ========
+
+The hd block has 5 rows of 116 sites (53.36 x 13.60 um) with 10 taps and 65
+fill cells, and uses 8 ``fa_1``, 16 ``ha_1``, 14 ``inv_1``, 10 ``nand2_1``,
+1 ``nand3_1``, 2 ``nor2_1`` and 1 ``nor3_1``. A single hd cell does the work
+of a bit of the incrementer or the adder, where SNARL needs three to five
+cells, so SNARL has twice the cells, 1.76 times the wire and 1.8 times the
+energy.
+
+SNARL's target is a cell area at most 0.75 of hd's with no part slower at
+tt. Both are missed, and ``make compare`` fails unless ``signoff/pending``
+lists each miss as ``block:hd-area`` or ``block:hd-timing``, and fails as
+well when a listed target is met.
+
+==========  ===================================  ====================================
+target      result                               what would close it
+==========  ===================================  ====================================
+area        503.61 um2, 1.076 of hd's            cells that do a bit in one, such as
+            467.95 um2                           ``ha_1`` and ``xnor2_1`` (not drawn
+                                                 yet), and ``nand2_1`` and ``nor2_1``
+                                                 in place of the tied a21oi_1 and
+                                                 o21ai_1
+timing      incrementer 3.7000 against 2.9838    a faster carry than a maj3i_1 with a
+            ns, encoder 0.6513 against 0.3996    tied input, and a two-input NAND and
+            ns, adder met (2.9093 against        NOR in the encoder
+            3.0748 ns)
+==========  ===================================  ====================================
+
+The other kinds of figure have been checked at one point each.
+
+=======================  ==============================================  ==========  ==========
+figure                   hand calculation                                hand        OpenROAD
+=======================  ==============================================  ==========  ==========
+switching power of       0.5 x 7.60 fF x (1.8 V)^2 x 1e8 transitions a   1.2312 uW   1.2315 uW
+``bit1_operand``, tt     second, on net operand_n1 (5.56 fF of pins,
+                         2.04 fF of wire)
+internal power of        0.5e8 rises and falls a second each, times      0.2456 uW   0.2454 uW
+``bit1_operand``, tt     5.580 fJ (rise) and -0.668 fJ (fall) from the
+                         inv_1 tables at 0.1 ns and 7.6 fF
+wire length of           the six routed segments of the DEF, 1.87 +      10.03 um    10.03 um
+operand_n1               5.52 + 0.17 + 0.46 + 0.17 + 1.84 um
+cell area of hd          8 fa_1 of 20.0192 um2                           160.154     160.15
+                                                                         um2         um2
+=======================  ==============================================  ==========  ==========
