@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access demo block pathdeck picture testbench case test unit mutants signoff agreement pending clean FORCE
+.PHONY: all schematics netlists layouts extract characterise views access demo block pathdeck path picture testbench case test unit mutants signoff agreement pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -111,6 +111,11 @@ DEMO_BLOCK := $(BUILD)/block/snarl_demo
 pathdeck:
 	tclsh block/pathdeck.tcl $(DEMO_BLOCK)/figures.log $(DEMO_BLOCK)/snarl_demo_routed.v \
 	    $(DEMO_BLOCK)/snarl_demo.spef tests/cases/snarl_demo_path.spice
+
+# The committed critical path deck in ngspice, against OpenSTA's arrival in
+# the figures log
+path: extract $(DEMO_BLOCK)/snarl_demo.gds
+	tclsh benches/path.tcl
 
 # Picture of the routed demonstration block for the block guide
 PYTHON_EXE ?= python3
