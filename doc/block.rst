@@ -407,8 +407,51 @@ default CIN to Y cell_fall table of maj3i_1 at the 0.4600 ns input slew and
 0.0091 pF load that OpenSTA reports for ``adder_bit1_carry`` gives
 0.2213 ns, against OpenSTA's 0.2208 ns, which OpenSTA takes at the effective
 load of the extracted net. The same check at commit 40365a1 gave 0.1672 ns
-against 0.1670 ns for ``bit1_carry`` of the incrementer. The delay has not
-been simulated in ngspice on the extracted block.
+against 0.1670 ns for ``bit1_carry`` of the incrementer. The whole path is
+simulated in ngspice as described under Critical path in ngspice below.
+
+Critical path in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+You run the worst incrementer path at tt in ngspice with ``make path``, which
+compares it with OpenSTA's arrival. The deck is
+``tests/cases/snarl_demo_path.spice``, written by ``make pathdeck``
+(``block/pathdeck.tcl``) from ``build/block/snarl_demo/figures.log``, the
+routed netlist and the SPEF. It places the cells of the path and every cell
+with an input on a path net as instances of the extracted cell netlists. Each
+net carries its SPEF ``*D_NET`` total lumped to ground, and each output port
+0.005 pF. A[0] falls on a straight ramp of 0.1 ns from 20% to 80%, and every
+other input of those cells is held at the level that the vector pair gives it
+(CI and all of A high, then A[0] low). The generator evaluates the netlist
+under both vectors with the functions of ``cells/snarl.tcl``, and it refuses
+the deck when a held net moves or when a path pin does not switch with
+OpenSTA's edge.
+
+``benches/path.tcl`` adds the typical models and the extracted cells, runs
+ngspice with one thread and measures from A[0] at 50% to S[15] at 50%. It
+checks that the figures log still gives the deck's path, pin by pin and edge
+by edge, and it fails when the two delays are more than 10% of the OpenSTA
+arrival apart. The figures below come from ``make path`` on the tree of commit
+1acc7e5, with a figures log that matched ``tests/cases/figures_snarl.txt``
+line for line after the OpenROAD banner.
+
+=====================  ===================================================
+figure                 value
+=====================  ===================================================
+deck                   32 cells (16 maj3i_1, 8 a21oi_1, 8 o21ai_1),
+                       33 nets, 20 held inputs
+ngspice delay          3.571 ns
+OpenSTA arrival        3.700 ns
+difference             3.5%, ngspice below OpenSTA
+ngspice run time       15.9 s, of which 7.7 s in the transient
+=====================  ===================================================
+
+The lumped wire drops the wire resistance and grounds the coupling
+capacitance. A net that leaves the deck (``sum_n0`` to ``bit0_sum``, for
+example) keeps its wire and loses the pins of the cells outside the deck.
+The committed deck keeps the wires of the route that it was written from,
+and the runner checks only the path against a new route. Run
+``make pathdeck`` after a route that changes the wires.
 
 Adder
 ~~~~~
