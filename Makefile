@@ -20,7 +20,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/signoff/snarl.limits
 LIBS := $(CORNERS:%=$(BUILD)/lib/snarl__%.lib)
 MODELS := $(DRAWN:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all schematics netlists layouts extract characterise views access demo block hd picture testbench case compare test unit mutants signoff agreement pending clean FORCE
+.PHONY: all schematics netlists layouts extract characterise views access demo block hd pathdeck path picture testbench case compare test unit mutants signoff agreement pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layouts characterise
@@ -112,6 +112,18 @@ hd: $(BUILD)/hd/figures.log
 $(BUILD)/hd/figures.log: block/snarl_demo_ref.v block/generic.sdc $(wildcard block/hd/*) \
 	    block/figures.tcl block/reports.tcl block/config.tcl block/connected.tcl
 	tclsh block/hd/run.tcl
+
+# Deck of the demonstration block's critical path, from its last routed
+# block and figures log
+DEMO_BLOCK := $(BUILD)/block/snarl_demo
+pathdeck:
+	tclsh block/pathdeck.tcl $(DEMO_BLOCK)/figures.log $(DEMO_BLOCK)/snarl_demo_routed.v \
+	    $(DEMO_BLOCK)/snarl_demo.spef tests/cases/snarl_demo_path.spice
+
+# The committed critical path deck in ngspice, against OpenSTA's arrival in
+# the figures log
+path: extract $(DEMO_BLOCK)/snarl_demo.gds
+	tclsh benches/path.tcl
 
 # Picture of the routed demonstration block for the block guide
 PYTHON_EXE ?= python3
