@@ -151,9 +151,9 @@ access: $(LEFS) lef/snarl_site.lef
 	tclsh access/run.tcl --jobs 2
 
 # Unit tests, the planted mutants, pin access, the block's testbench, the
-# routed adder case, the comparison with hd, the filler's bench with its
-# wells tied, sign-off and the tables against sign-off's ngspice, each run
-# whatever the others give
+# routed adder case, the critical path in ngspice, the comparison with hd,
+# the filler's bench with its wells tied, sign-off and the tables against
+# sign-off's ngspice, each run whatever the others give
 test: netlists layouts characterise demo block
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
@@ -161,6 +161,7 @@ test: netlists layouts characterise demo block
 	$(MAKE) --no-print-directory access || status=1; \
 	tclsh block/testbench.tcl || status=1; \
 	$(MAKE) --no-print-directory case || status=1; \
+	$(MAKE) --no-print-directory path || status=1; \
 	{ $(MAKE) --no-print-directory hd && $(MAKE) --no-print-directory compare; } || status=1; \
 	tclsh benches/wells.tcl || status=1; \
 	signoff run signoff/snarl.toml || status=1; \
