@@ -19,7 +19,9 @@ commit b80278d, where each case's first test failed or hung, except where the
 row says otherwise. Cases 48 to 50 come from a trial that routed an 8-bit
 ripple adder written as a new user would write it, with its carry through
 ``snarl__maj3i_1`` as a true majority, and their tests were run on the code of
-commit c7634e1.
+commit c7634e1. Cases 51 to 53 come from routing the functions of
+``snarl_demo`` on the kit's hd library for comparison, and their tests came
+with the code that they cover.
 
 .. list-table::
    :header-rows: 1
@@ -517,3 +519,38 @@ commit c7634e1.
      - ``make access``: every signal pin of every drawn cell reached on li1
        in N, FS, FN and S, where the code of commit eb3b4d5 failed all 12
        runs of the three cells. ``tests/access.test`` access-10.*.
+   * - 51
+     - ``snarl_demo`` misses SNARL's own target against hd. Its logic and
+       tie cells take 503.61 um2, 1.076 of the 467.95 um2 that Yosys and
+       ABC give on hd for the same functions, where the target is at most
+       0.75, and at tt its incrementer (3.7000 against 2.9838 ns) and
+       encoder (0.6513 against 0.3996 ns) are slower. Only the adder meets
+       the timing target.
+     - serious: the library's case for area does not hold yet on this block
+     - None in this issue. hd does a bit of the incrementer in one ha_1 and
+       of the adder in one fa_1, where SNARL takes three and five cells, and
+       its encoder uses a21oi_1 and o21ai_1 with a tied input as NAND and
+       NOR. Both misses are rows ``block:hd-area`` and ``block:hd-timing`` in
+       ``signoff/pending``, with the cells that would close them.
+     - ``make compare`` in ``make test``, which fails on a miss without its
+       row and on a row whose target is met. ``tests/compare.test``.
+   * - 52
+     - On a block this small, the sky130hd platform of OpenROAD-flow-scripts
+       gave 89% utilisation for a stated 65% at an aspect of 0.3, because it
+       rounds the rows down, and its power grid stopped with ``PDN-0185
+       Insufficient width`` for the met5 straps.
+     - moderate: the hd side would not be at snarl_demo's utilisation
+     - ``block/hd/run.tcl`` sizes the hd core from the synthesised cell area
+       with the rule of SNARL's flow on 2.72 um rows, and
+       ``block/hd/pdn.tcl`` puts met4 strap pairs as SNARL's flow does.
+     - ``tests/hd.test`` core-* and synth-*. ``make hd`` in ``make test``
+       gives 5 rows of 116 sites, 64.5% without taps.
+   * - 53
+     - OpenSTA 3.1.0 in OpenROAD 26Q2 reported zero internal, switching and
+       leakage power at the second of two corners (ss) of one run, with no
+       warning.
+     - moderate: a zero energy would read as a figure
+     - The figures step reports power at the first corner (tt) only, and
+       the reader fails on a power report with no internal or switching
+       power.
+     - ``tests/reports.test`` power-zero.

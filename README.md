@@ -36,8 +36,9 @@ are drawn.
 You need the SKY130A PDK under `$PDK_ROOT`. Every script reads the kit from
 `PDK_ROOT`, and stops with a message that names it when it is not set or holds
 no `sky130A`. The block's timing reads the sky130hd extraction rules of
-OpenROAD-flow-scripts from `$FLOW_HOME/platforms/sky130hd`. You also need
-these tools on `PATH`:
+OpenROAD-flow-scripts from `$FLOW_HOME/platforms/sky130hd`, and the comparison
+with the kit's hd library runs OpenROAD-flow-scripts itself from `$FLOW_HOME`.
+You also need these tools on `PATH`:
 
 | tool | used for |
 |---|---|
@@ -48,6 +49,7 @@ these tools on `PATH`:
 | setpriv (util-linux) | ends the characteriser's ngspice sessions when the characteriser is stopped |
 | netgen, klayout | through `signoff` |
 | openroad | pin-access test and the demonstration block in `block/` |
+| yosys, klayout | the hd block of OpenROAD-flow-scripts |
 | iverilog, vvp | the block's exhaustive testbench |
 | signoff | the project's sign-off |
 
@@ -64,7 +66,8 @@ On a fresh machine, run:
 make          # netlists, layouts, LEF, extraction, Liberty and Verilog in build/
 make access   # pin-access test of every row cell, in build/access/
 make block    # snarl_demo placed, routed and streamed, in build/block/snarl_demo/
-make test     # unit tests, pin access, testbench, routed case, signoff run signoff/snarl.toml, agreement
+make hd       # the same functions on sky130_fd_sc_hd, in build/hd/
+make test     # unit tests, pin access, testbench, routed case, path deck, hd comparison, signoff, agreement
 ```
 
 `make access` routes a tiny block of each drawn row cell in each row
@@ -78,8 +81,15 @@ describes the test and its results.
 incrementer, an 8-bit priority encoder and an 8-bit ripple adder, through
 OpenROAD and Magic to `build/block/snarl_demo/snarl_demo.odb`, `.def` and
 `.gds`, and `make testbench` runs its netlist over every input in Icarus
-Verilog. The Demonstration block guide (`doc/block.rst`) describes both and
-gives the results.
+Verilog. The flow times each part of the block at tt and ss with the
+extracted parasitics and prints one line for each, for example `block:
+incrementer at tt 3.7000 ns, A[0] to S[15]`. `make path` runs the block's
+worst path at tt in ngspice from the extracted cells and the routed wire
+capacitance, and fails when it lies more than 10% from OpenSTA. `make hd`
+routes the behavioural model of the same functions on sky130_fd_sc_hd with
+OpenROAD-flow-scripts at the same utilisation, and `make compare` prints the
+two blocks side by side. The Demonstration block guide (`doc/block.rst`)
+describes all of these and gives the results.
 
 ## Routing your own block
 
@@ -120,7 +130,9 @@ freshly generated ones.
 `N passed, N failed`, then `tclsh tests/mutants.tcl` (also `make mutants`),
 then the pin-access test, which closes with a count of
 the cells and orientations that passed, failed and were listed misses, then
-the block's testbench, then `make case`, then the filler's rail bench with its wells tied
+the block's testbench, then `make case`, then `make path`, then `make hd` and
+`make compare`, which fails when a target against hd is missed and not
+listed in `signoff/pending`, then the filler's rail bench with its wells tied
 (`tclsh benches/wells.tcl`), then `signoff run signoff/snarl.toml`, whose
 routed check judges the block, then
 `tclsh char/agreement.tcl build/signoff/snarl/report.json`, which fails when a
@@ -128,8 +140,8 @@ Liberty delay or slew lies below sign-off's ngspice figure by more than 1% and
 1 ps, or when the report is not a whole arcs run of snarl with a delay and a
 slew point for every drawn cell with arcs at every corner, and then prints the open items of `signoff/pending`. It builds the
 block first, and fails when the block flow, the unit tests, the mutants, the pin-access
-test, the testbench, the routed case, the rail bench, sign-off or the
-agreement reader fails. CI
+test, the testbench, the routed case, the path deck, the hd block or its
+comparison, the rail bench, sign-off or the agreement reader fails. CI
 runs `.ci/run`, which installs the Debian packages it needs and runs
 `make test`.
 
