@@ -189,6 +189,11 @@ test route-last-pass {the last pass's count is taken, in either order} -body {
         [hd::route_faults $empty [scratch_file late_dirty.txt $clean$dirty]]
 } -match glob -result {{} {{the route log */late_dirty.txt ends with 7 violations}}}
 
+test route-log-one {a route log that ends with one violation fails} -body {
+    set path [changed_case hd_route_log.txt "Number of violations = 0." "Number of violations = 1." log_one.txt]
+    hd::route_faults $empty $path
+} -match glob -result {{the route log */log_one.txt ends with 1 violation}}
+
 # Antenna verdicts
 test antenna-clean {the clean route's empty antenna report and log pass} -body {
     hd::antenna_faults $empty [case hd_route_log.txt]
