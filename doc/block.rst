@@ -369,10 +369,10 @@ on their own.
 Results
 -------
 
-The figures below come from ``make block`` on the tree of commit COMMIT,
-whose detailed routing took ROUTE s, and the routed check from the
-``signoff run signoff/snarl.toml`` of that tree. The finish log has no
-RCX-0111 warning.
+The figures below come from ``make block`` in the CI run of commit e6b923c
+on a clean clone held to 6 cores, whose detailed routing took 107.9 s, and
+the routed check from the ``signoff run signoff/snarl.toml`` of that run. The
+finish log has no RCX-0111 warning.
 
 =====================  ===================================================
 figure                 value
@@ -421,14 +421,14 @@ output), and the flow prints one line for each part and corner, for example
 ``block: incrementer at tt 3.7000 ns, A[0] to S[15]``. The figures below
 come from the same run as the Results above.
 
-===========  ==================  ==============  ==============
-part         worst path          tt_025C_1v80    ss_100C_1v60
-===========  ==================  ==============  ==============
-incrementer  A[0] to S[15]       3.7000 ns       5.9188 ns
-encoder      R[5] to V           0.6513 ns       1.0257 ns
-adder        X8[0] to S8[7] (tt) 2.9093 ns       4.5141 ns
+===========  ====================  ==============  ==============
+part         worst path            tt_025C_1v80    ss_100C_1v60
+===========  ====================  ==============  ==============
+incrementer  A[0] to S[15]         3.7000 ns       5.9188 ns
+encoder      R[5] to V             0.6513 ns       1.0257 ns
+adder        X8[0] to S8[7] (tt),  2.9093 ns       4.5141 ns
              Y8[0] to S8[7] (ss)
-===========  ==================  ==============  ==============
+===========  ====================  ==============  ==============
 
 Each path delay has been checked at one point against a calculation that
 does not come from OpenSTA.
@@ -547,8 +547,8 @@ router's own check and the antenna check. Neither the kit's DRC decks nor
 LVS have been run on it, and the detailed router warns that it ignores the
 platform's LEF58 enclosure rules of the vias (DRT-0349).
 
-The figures below come from ``make block`` and ``make hd`` on the tree of
-commit COMMIT, printed by ``make compare``. The cell counts and areas are
+The figures below come from ``make block`` and ``make hd`` in the same CI
+run of commit e6b923c, printed by ``make compare``. The cell counts and areas are
 the logic and tie cells, without taps and fillers. The energy is that of one
 5 ns period of the virtual clock at tt, with every input toggling at a rate
 of 0.5 a period, the internal and switching power of OpenSTA's
@@ -612,4 +612,7 @@ wire length of           the six routed segments of the DEF, 1.87 +      10.03 u
 operand_n1               5.52 + 0.17 + 0.46 + 0.17 + 1.84 um
 cell area of hd          8 fa_1 of 20.0192 um2                           160.154     160.15
                                                                          um2         um2
+``_96_`` of hd at tt,    bilinear interpolation of the kit's ha_1 B to   0.1748 ns   0.1750 ns
+B to COUT of ha_1        COUT cell_fall table at 0.0462 ns and 0.0031
+                         pF, a stage of the incrementer's carry
 =======================  ==============================================  ==========  ==========

@@ -543,8 +543,8 @@ with the code that they cover.
      - ``block/hd/run.tcl`` sizes the hd core from the synthesised cell area
        with the rule of SNARL's flow on 2.72 um rows, and
        ``block/hd/pdn.tcl`` puts met4 strap pairs as SNARL's flow does.
-     - ``tests/hd.test`` core-* and synth-*. ``make hd`` in ``make test``
-       gives 5 rows of 116 sites, 64.5% without taps.
+     - The core-* and synth-* tests of ``tests/hd.test``. ``make hd`` in
+       ``make test`` gives 5 rows of 116 sites, 64.5% without taps.
    * - 53
      - OpenSTA 3.1.0 in OpenROAD 26Q2 reported zero internal, switching and
        leakage power at the second of two corners (ss) of one run, with no
