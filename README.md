@@ -166,6 +166,8 @@ carries a bound by count instead.
 | commit 44cb664, held to 2 cores with `taskset -c 0,1` | 836 s | SIGNOFF OPEN |
 | commit 664a3de, 8 cores | 893 s | SIGNOFF OPEN |
 | commit 965bec4, held to 2 cores with `taskset -c 0,1` | 981 s | SIGNOFF OPEN |
+| commit e6b923c, held to 6 cores with `taskset -c 2-7` | 1237 s | SIGNOFF OPEN |
+| commit e6b923c, held to 2 cores with `taskset -c 0,1` | 1309 s | SIGNOFF OPEN |
 
 The runs up to commit a8c11b9 left open the routed block and the area goal
 of `snarl__a21oi_1`. The run of commit a8c11b9 is the first with the
@@ -181,5 +183,9 @@ check took 342 s. The runs of commits 664a3de and 965bec4 are the first
 with the adder in the block, the pins of every cell on li1 and on the site
 grid, and the routed case of `make case`, with 748 unit tests and 22
 mutants, all caught. On 2 cores the block's detailed routing took 93.5 s and
-the faults check 360 s. The cell areas above are those that sign-off measured
-in these runs.
+the faults check 360 s. The runs of commit e6b923c, which ran at the same
+time on separate cores, are the first with the timing of each part at tt and
+ss, the critical path in ngspice, the hd block and its comparison, with 909
+unit tests and 27 mutants, all caught. On 2 cores the hd block took 183 s
+and the faults check 418 s. The cell areas above are those that sign-off
+measured in these runs.
