@@ -242,11 +242,11 @@ test figures-openroad-failed {a figures run whose openroad failed fails, whateve
 test figures-no-done {a figures log without its closing line fails} -body {
     set text [string map [list "figures: done\n" ""] [read_file [case figures_hd.txt]]]
     hd::read_figures "" $text
-} -returnCodes error -result {the log has no closing line "figures: done"}
+} -returnCodes error -result {figures: the log has no closing line, the script stopped early}
 
 test figures-empty {an empty figures log fails} -body {
     hd::read_figures "" ""
-} -returnCodes error -result {the log has no closing line "figures: done"}
+} -returnCodes error -result {figures: the log has no closing line, the script stopped early}
 
 test figures-garbled {a figures log with a garbled section fails} -body {
     set text [string map [list "figures: core 53.360 x 13.600 um" "figures: core 53.360 by 13.600 um"] \

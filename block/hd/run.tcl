@@ -157,9 +157,6 @@ proc hd::read_figures {failure text} {
     if {$failure ne ""} {
         error "openroad failed: $failure"
     }
-    if {![regexp -line {^figures: done$} $text]} {
-        error "the log has no closing line \"figures: done\""
-    }
     return [reports::figures $text]
 }
 
