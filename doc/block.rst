@@ -431,7 +431,9 @@ adder        X8[0] to S8[7] (tt),  2.9093 ns       4.5141 ns
 ===========  ====================  ==============  ==============
 
 Each path delay has been checked at one point against a calculation that
-does not come from OpenSTA.
+does not come from OpenSTA. The OpenSTA figure at ss comes from ``make
+block`` on the tree of commit 84a7319, whose figures log gave the same
+figures as the CI run above.
 
 =======================  ==============================================  ==========  ==========
 figure                   second figure                                   second      OpenSTA
@@ -597,7 +599,10 @@ timing      incrementer 3.7000 against 2.9838    a faster carry than a maj3i_1 w
             3.0748 ns)
 ==========  ===================================  ====================================
 
-The other kinds of figure have been checked at one point each.
+The other kinds of figure have been checked at one point each. The OpenROAD
+figures of SNARL come from the block of ``make block`` on the tree of commit
+84a7319, and those of hd from ``make hd`` on the tree of commit 1312558.
+Both gave the same figures logs as the CI run of e6b923c.
 
 =======================  ==============================================  ==========  ==========
 figure                   hand calculation                                hand        OpenROAD
